@@ -1,0 +1,93 @@
+* ---------------------------------------------------------------------------
+* pyrsense.sp       self-calibrating current-sense front end
+* ---------------------------------------------------------------------------
+
+.subckt pyrsense VDD VSS VDDL SHP SHN REF OUT CLK DONE
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
+
+* ---------------------------------------------------------------------------
+* analog signal path
+* ---------------------------------------------------------------------------
+
+Xfe     VDD VSS SHP SHN REF OUT TH0 TH1 TH2 TH3 TH4 TH5 SHIFTH CALH CALBH
++       PB BIASOK REFOK                                          frontend
+
+* supply and rail checks
+Xdiv    VDD VSS SHP VDIV SHPD                                    supdiv
+
+* comparators
+Xcmpout VDD VSS OUT  REF PB STRBH  CMPH                          cmp
+Xcmpsup VDD VSS VDIV REF PB STRBSH SUPH                          cmp
+Xcmpshp VDD VSS SHPD REF PB STRBSH SHPH                          cmp
+
+* ---------------------------------------------------------------------------
+* down to the logic supply
+* ---------------------------------------------------------------------------
+
+Xdncmp  VDD VSS VDDL CMPH   CMPL                                 lsdn
+Xdnsup  VDD VSS VDDL SUPH   SUPL                                 lsdn
+Xdnshp  VDD VSS VDDL SHPH   SHPL                                 lsdn
+Xdnbias VDD VSS VDDL BIASOK BIASL                                lsdn
+Xdnref  VDD VSS VDDL REFOK  REFL                                 lsdn
+
+XBclk   CLKB   CLK   VDDL VSS sg13g2_buf_1
+XBcmp   CMPB   CMPL  VDDL VSS sg13g2_buf_1
+XBsup   SUPB   SUPL  VDDL VSS sg13g2_buf_1
+XBshp   SHPB   SHPL  VDDL VSS sg13g2_buf_1
+XBbias  BIASB  BIASL VDDL VSS sg13g2_buf_1
+XBref   REFB   REFL  VDDL VSS sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* calibration logic
+* ---------------------------------------------------------------------------
+
+* The bridge thresholds are equal on purpose. A band between them makes the
+* bridge pass through an unknown state, which Icarus takes as a second edge.
+Ain     [CLKB CMPB SUPB SHPB BIASB REFB]
++       [dclk dcmp dsup dshp dbias dref]                         pyrsense_tolog
+Alogic  [dclk dcmp dsup dshp dbias dref]
++       [dt5 dt4 dt3 dt2 dt1 dt0 dshift dcal dstrb dstrbs ddone] pyrsense_cal_logic
+Aout    [dt5 dt4 dt3 dt2 dt1 dt0 dshift dcal dstrb dstrbs ddone]
++       [LT5 LT4 LT3 LT2 LT1 LT0 LSHIFT LCAL LSTRB LSTRBS LDONE] pyrsense_fromlog
+
+.model pyrsense_tolog   adc_bridge in_low={vlogic/2} in_high={vlogic/2}
++                       rise_delay=100p fall_delay=100p
+.model pyrsense_fromlog dac_bridge out_low=0 out_high={vlogic}
++                       t_rise=200p t_fall=200p
+
+XBt0    CODE0  LT0    VDDL VSS sg13g2_buf_1
+XBt1    CODE1  LT1    VDDL VSS sg13g2_buf_1
+XBt2    CODE2  LT2    VDDL VSS sg13g2_buf_1
+XBt3    CODE3  LT3    VDDL VSS sg13g2_buf_1
+XBt4    CODE4  LT4    VDDL VSS sg13g2_buf_1
+XBt5    CODE5  LT5    VDDL VSS sg13g2_buf_1
+XBshift SHIFTL LSHIFT VDDL VSS sg13g2_buf_1
+XBcal   CALL   LCAL   VDDL VSS sg13g2_buf_1
+XBstrb  STRBL  LSTRB  VDDL VSS sg13g2_buf_1
+XBstrbs STRBSL LSTRBS VDDL VSS sg13g2_buf_1
+XBdone  DONE   LDONE  VDDL VSS sg13g2_buf_1
+
+* ---------------------------------------------------------------------------
+* up to the analog supply
+* ---------------------------------------------------------------------------
+
+Xup0    VDDL VDD VSS CODE0  TH0    TH0B                          lsup
+Xup1    VDDL VDD VSS CODE1  TH1    TH1B                          lsup
+Xup2    VDDL VDD VSS CODE2  TH2    TH2B                          lsup
+Xup3    VDDL VDD VSS CODE3  TH3    TH3B                          lsup
+Xup4    VDDL VDD VSS CODE4  TH4    TH4B                          lsup
+Xup5    VDDL VDD VSS CODE5  TH5    TH5B                          lsup
+Xupsh   VDDL VDD VSS SHIFTL SHIFTH SHIFTHB                       lsup
+Xupcal  VDDL VDD VSS CALL   CALH   CALBH                         lsup
+Xupst   VDDL VDD VSS STRBL  STRBH  STRBHB                        lsup
+Xupsts  VDDL VDD VSS STRBSL STRBSH STRBSHB                       lsup
+
+* wire loads, estimated
+Cout    OUT   VSS  30f
+Cref    REF   VSS  40f
+Cvdiv   VDIV  VSS  10f
+Cshpd   SHPD  VSS  10f
+Cstrb   STRBH VSS  20f
+Cstrbs  STRBSH VSS 20f
+
+.ends pyrsense

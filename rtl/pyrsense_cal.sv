@@ -1,0 +1,111 @@
+// ---------------------------------------------------------------------------
+// pyrsense_cal.sv   offset calibration sequencer and search
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module pyrsense_cal (
+    input  logic       clk,
+    input  logic       cmp,
+    input  logic       supok,
+    input  logic       shpok,
+    input  logic       biasok,
+    input  logic       refok,
+    output logic [5:0] trim,
+    output logic       shift,
+    output logic       cal,
+    output logic       strb,
+    output logic       strbs,
+    output logic       done
+);
+
+    typedef enum logic [1:0] {
+        WAIT   = 2'd0,
+        SEARCH = 2'd1,
+        HOLD   = 2'd2
+    } state_t;
+
+    localparam logic [5:0] MID_CODE = 6'b100000;
+
+    state_t     state;
+    logic [5:0] bit_mask;
+    logic [1:0] sync;
+    logic       ready;
+    logic       rst_n;
+    logic       supply_ok;
+
+    // reset release
+    // BIASOK and REFOK assert the reset at once, and its release passes two
+    // flops, so the first decision never sees a half-started bias.
+    assign ready = biasok & refok;
+
+    always_ff @(posedge clk or negedge ready) begin
+        if (!ready) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+    end
+
+    assign rst_n     = sync[1];
+    assign supply_ok = supok & shpok;
+
+    // search
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= WAIT;
+            trim     <= MID_CODE;
+            bit_mask <= MID_CODE;
+            shift    <= 1'b0;
+            cal      <= 1'b1;
+            done     <= 1'b0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    if (supply_ok) begin
+                        state    <= SEARCH;
+                        trim     <= MID_CODE;
+                        bit_mask <= MID_CODE;
+                        shift    <= 1'b1;
+                    end
+                end
+
+                SEARCH: begin
+                    if (!supply_ok) begin
+                        state <= WAIT;
+                        trim  <= MID_CODE;
+                        shift <= 1'b0;
+                    end else begin
+                        // OUT above REF keeps the trial bit, since a higher code lowers OUT
+                        trim     <= (cmp ? trim : trim & ~bit_mask) | (bit_mask >> 1);
+                        bit_mask <= bit_mask >> 1;
+
+                        if (bit_mask[0]) begin
+                            trim  <= cmp ? trim : trim & ~bit_mask;
+                            state <= HOLD;
+                            shift <= 1'b0;
+                            cal   <= 1'b0;
+                            done  <= 1'b1;
+                        end
+                    end
+                end
+
+                HOLD: begin
+                    // a supply or rail drop after DONE starts the trim again
+                    if (!supply_ok) begin
+                        state <= WAIT;
+                        trim  <= MID_CODE;
+                        cal   <= 1'b1;
+                        done  <= 1'b0;
+                    end
+                end
+
+                default: state <= WAIT;
+            endcase
+        end
+    end
+
+    // comparator strobes
+    // The output comparator is held in reset after DONE to keep its kickback
+    // off OUT, while the supply and rail comparators keep running.
+    assign strb  = clk | done;
+    assign strbs = clk;
+
+endmodule
