@@ -43,7 +43,7 @@ Cload   OUT   0     5p
 
 .control
 set num_threads=1
-tran 20n 140u
+tran 200n 140u
 
 * timing
 let vdd_final = v(vdd)[length(v(vdd)) - 1]

@@ -1,0 +1,75 @@
+* ---------------------------------------------------------------------------
+* dacref.sp         trim DAC reference, IX = REF / RX
+* ---------------------------------------------------------------------------
+
+.subckt dacref VDD VSS PB PBC REF FORCE SENSE PBT REFOK
+
+* ---------------------------------------------------------------------------
+* symmetrical OTA, tail 1 uA, output mirrors 4x
+* ---------------------------------------------------------------------------
+
+* the output is mirrored to the top because PBT must sit near VDD - 0.8 V,
+* above the reach of a plain five-transistor stage with PMOS inputs
+XMT   TT   PB   VDD  VDD  sg13_hv_pmos w=12u  l=2u ng=1
+XMTC  TL   PBC  TT   VDD  sg13_hv_pmos w=4u   l=1u ng=1
+
+* strong inversion inputs with 4x mirrors give 4 uA of slew into the
+* 8 pF on PBT for the same unity-gain frequency, so IX settles in 2 us
+XMA   NA   REF   TL  TL   sg13_hv_pmos w=2u   l=8u ng=1
+XMB   NB   SENSE TL  TL   sg13_hv_pmos w=2u   l=8u ng=1
+
+XMNA  NA   NA   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1
+XMNB  NB   NB   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1
+XMNA2 NP   NA   VSS  VSS  sg13_hv_nmos w=8u   l=4u ng=4
+XMNB2 PBT  NB   VSS  VSS  sg13_hv_nmos w=8u   l=4u ng=4
+
+XMPD  NP   NP   VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1
+XMPO  PBT  NP   VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1
+
+* ---------------------------------------------------------------------------
+* reference source and RX
+* ---------------------------------------------------------------------------
+
+* 58 DAC units in parallel, each 2u wide with two 10u devices in series
+* (58 rather than 62 sets the step to 0.40 mV at the shunt input)
+XMXA  XS   PBT  VDD  VDD  sg13_hv_pmos w=116u l=10u ng=58
+XMXB  FORCE PBT XS   VDD  sg13_hv_pmos w=116u l=10u ng=58
+
+* RX is 12 units of RB in series, 200 kohm
+XRX1  FORCE R1  VSS  rppd w=2u l=128u b=0
+XRX2  R1   R2   VSS  rppd w=2u l=128u b=0
+XRX3  R2   R3   VSS  rppd w=2u l=128u b=0
+XRX4  R3   R4   VSS  rppd w=2u l=128u b=0
+XRX5  R4   R5   VSS  rppd w=2u l=128u b=0
+XRX6  R5   R6   VSS  rppd w=2u l=128u b=0
+XRX7  R6   R7   VSS  rppd w=2u l=128u b=0
+XRX8  R7   R8   VSS  rppd w=2u l=128u b=0
+XRX9  R8   R9   VSS  rppd w=2u l=128u b=0
+XRX10 R9   R10  VSS  rppd w=2u l=128u b=0
+XRX11 R10  R11  VSS  rppd w=2u l=128u b=0
+XRX12 R11  VSS  VSS  rppd w=2u l=128u b=0
+
+* ---------------------------------------------------------------------------
+* REFOK detector
+* ---------------------------------------------------------------------------
+
+* IX / 10 from PBT against 0.125 uA from PB, so REFOK trips near REF = 0.26 V
+XMRA  RS   PBT  VDD  VDD  sg13_hv_pmos w=12u  l=10u ng=6
+XMRB  RD   PBT  RS   VDD  sg13_hv_pmos w=12u  l=10u ng=6
+XMK1  KD   PB   VDD  VDD  sg13_hv_pmos w=3u   l=2u ng=1
+XMK2  KD   KD   VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1
+XMK3  RD   KD   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1
+* the PMOS drain junctions couple a fast VDD ramp into RD, so RD gets
+* 55 fF to VSS to stay low while the bias is still dead
+XCR   RD   VSS  cap_cmim w=6u  l=6u
+
+XMI1P RDB  RD   VDD  VDD  sg13_hv_pmos w=0.3u l=4u  ng=1
+XMI1N RDB  RD   VSS  VSS  sg13_hv_nmos w=0.3u l=4u  ng=1
+XMI2P REFOK RDB VDD  VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
+XMI2N REFOK RDB VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* wire loads, estimated
+CW1   PBT  VSS  10f
+CW2   FORCE VSS 5f
+
+.ends dacref

@@ -1,0 +1,62 @@
+pyrsense calibration on a slow ramp with a late reference
+
+* ---------------------------------------------------------------------------
+* lateref.sp        1 ms VDD ramp, REF arriving at 2.5 V
+* ---------------------------------------------------------------------------
+
+.include $ROOT/analog/core.sp
+.include $ROOT/analog/frontend.sp
+.include $ROOT/analog/pyrsense.sp
+
+.model pyrsense_cal_logic d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
+
+* supplies, VDD to 3.0 V in 1 ms
+Vvdd    VDD   0     pwl(0 0 1m 3.0)
+Vvddl   VDDLS 0     {vlogic}
+Rvddl   VDDLS VDDL  1
+
+* reference held at 0 V until VDD is 2.5 V, 1 kohm source
+Vref    REFS  0     pwl(0 0 833u 0 843u 0.5)
+Rref    REFS  REF   1k
+Cref    REF   0     2p
+
+* clock, 250 kHz with 5 ns edges
+Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
+Rclk    CLKS  CLK   100
+
+* core rail and shunt, 50 mV during calibration, then 0 mV
+Vrail   RAIL  0     1.2
+Rrail   RAIL  SHP   1
+Vdrop   SHP   SHNS  pwl(0 50m 1.05m 50m 1.0502m 0)
+Rshn    SHNS  SHN   1
+
+* IP and load
+Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
+Cload   OUT   0     5p
+
+.options method=gear reltol=1e-4
+.save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE)
+
+.control
+set num_threads=1
+tran 500n 1.07m
+
+* DONE must wait for the reference and for VDD above the SUPOK threshold
+meas tran t_done   when v(done)=0.6 rise=1
+meas tran done_vdd find v(vdd) when v(done)=0.6 rise=1
+
+* offset after trim, drop at 0 mV
+meas tran out_zero avg v(out) from=1.062m to=1.068m
+meas tran ref_zero avg v(ref) from=1.062m to=1.068m
+meas tran shp_zero avg v(shp) from=1.062m to=1.068m
+meas tran shn_zero avg v(shn) from=1.062m to=1.068m
+let offset_post_mv = ((out_zero - ref_zero) / 20 - (shp_zero - shn_zero)) * 1000
+
+echo "done_vdd = $&done_vdd"
+if t_done lt 1.049m
+  echo "offset_post_mv = $&offset_post_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,76 @@
+startup bench, bias settling after a VDD ramp
+* ---------------------------------------------------------------------------
+* startup.sp        supply current settling after the VDD ramp
+* ---------------------------------------------------------------------------
+
+.include $ROOT/analog/core.sp
+.include $ROOT/analog/frontend.sp
+
+* ---------------------------------------------------------------------------
+* supply ramp over {ramp}, reference and shunt
+* ---------------------------------------------------------------------------
+
+Vsup    vddsrc  0       pwl(0 0 {ramp} {vdd})
+Rsup    vddsrc  vdd     10
+Vref    refsrc  0       dc 0.5
+Rref    refsrc  ref     1k
+Vshp    shpsrc  0       dc 1.2
+Vshn    shnsrc  0       dc 1.2
+Rshp    shpsrc  shp     1
+Rshn    shnsrc  shn     1
+
+* ramp length, read back in the control block
+Vramp   rampval 0       {ramp}
+Rramp   rampval 0       1meg
+
+* ---------------------------------------------------------------------------
+* controls follow VDD, code 32, search unit off, CAL low
+* ---------------------------------------------------------------------------
+
+Rt5     vdd     t5      10k
+Rt4     0       t4      10k
+Rt3     0       t3      10k
+Rt2     0       t2      10k
+Rt1     0       t1      10k
+Rt0     0       t0      10k
+Rshift  0       shift   10k
+Rcal    0       cal     10k
+Rcalb   vdd     calb    10k
+
+* ---------------------------------------------------------------------------
+* front end
+* ---------------------------------------------------------------------------
+
+Xfe vdd 0 shp shn ref out t0 t1 t2 t3 t4 t5 shift cal calb pb biasok refok
++ frontend
+Cload   out     0       5p
+
+.options method=gear reltol=1e-4
+.tran 10n {ramp + 40u}
+
+.control
+set num_threads=1
+save i(Vsup) v(rampval)
+run
+
+* final current, mean of the last 2 us
+let supply = -i(Vsup)
+let ramp_end = v(rampval)[0]
+let stop = time[length(time) - 1]
+let window = stop - 2u
+meas tran supply_final avg supply from=$&window to=$&stop
+let band = abs(supply - supply_final) - 0.02 * supply_final
+meas tran last_out when band=0 cross=LAST
+
+if supply_final > 1e-6
+  let settle_us = (last_out - ramp_end) * 1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+  let supply_ua = supply_final * 1e6
+  echo "settle_us = $&settle_us"
+  echo "final_supply_ua = $&supply_ua"
+end
+.endc
+
+.end
