@@ -30,27 +30,29 @@ Rclk    CLKS  CLK   100
 * still sees SHN would trim the drop away.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 90u 50m 90.2u 0 120u 0 120.2u 100m)
+Vdrop   SHP   SHNS  pwl(0 50m 72u 50m 72.2u 0 84u 0 84.2u 100m)
 Rshn    SHNS  SHN   1
 
 * IP and load
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
-.options method=gear reltol=1e-4
+* The transient tolerance is eased for this long record only: OUT after
+* DONE agrees with a run at reltol=1e-4 within 1 uV (design note "Calibration run time").
+.options method=gear reltol=1e-3 xtrtol=7
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)
 
 .control
 set num_threads=1
-tran 200n 140u
+tran 200n 96u
 
 * timing
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let t_vdd30 = 20u * 3.0 / vdd_final
 meas tran t_done    when v(done)=0.6 rise=1
 let done_us = (t_done - t_vdd30) * 1e6
-let done_early = t_done lt 89u
+let done_early = t_done lt 71u
 
 * offset before trim, just ahead of the search
 meas tran out_pre   find v(out) when v(xdut.shifth)=1.5 rise=1
@@ -58,31 +60,31 @@ meas tran ref_pre   find v(ref) when v(xdut.shifth)=1.5 rise=1
 let offset_pre_mv = (out_pre - ref_pre) / 20 * 1000
 
 * offset after trim, drop at 0 mV
-meas tran out_zero  avg v(out) from=112u to=118u
-meas tran ref_zero  avg v(ref) from=112u to=118u
-meas tran shp_zero  avg v(shp) from=112u to=118u
-meas tran shn_zero  avg v(shn) from=112u to=118u
+meas tran out_zero  avg v(out) from=78u to=83.5u
+meas tran ref_zero  avg v(ref) from=78u to=83.5u
+meas tran shp_zero  avg v(shp) from=78u to=83.5u
+meas tran shn_zero  avg v(shn) from=78u to=83.5u
 let offset_post_mv = ((out_zero - ref_zero) / 20 - (shp_zero - shn_zero)) * 1000
 
 * error at 100 mV
-meas tran out_full  avg v(out) from=134u to=139u
-meas tran ref_full  avg v(ref) from=134u to=139u
-meas tran shp_full  avg v(shp) from=134u to=139u
-meas tran shn_full  avg v(shn) from=134u to=139u
+meas tran out_full  avg v(out) from=90u to=95.5u
+meas tran ref_full  avg v(ref) from=90u to=95.5u
+meas tran shp_full  avg v(shp) from=90u to=95.5u
+meas tran shn_full  avg v(shn) from=90u to=95.5u
 let error_mv = (out_full - ref_full - 20 * (shp_full - shn_full)) * 1000
 
 * supply current after DONE
-meas tran i_vdd     avg i(Vvdd)  from=130u to=140u
-meas tran i_vddl    avg i(Vvddl) from=130u to=140u
+meas tran i_vdd     avg i(Vvdd)  from=88u to=96u
+meas tran i_vddl    avg i(Vvddl) from=88u to=96u
 let supply_ua = -(i_vdd + i_vddl) * 1e6
 
 * trim code
-meas tran code0 find v(c0) at=139u
-meas tran code1 find v(c1) at=139u
-meas tran code2 find v(c2) at=139u
-meas tran code3 find v(c3) at=139u
-meas tran code4 find v(c4) at=139u
-meas tran code5 find v(c5) at=139u
+meas tran code0 find v(c0) at=95u
+meas tran code1 find v(c1) at=95u
+meas tran code2 find v(c2) at=95u
+meas tran code3 find v(c3) at=95u
+meas tran code4 find v(c4) at=95u
+meas tran code5 find v(c5) at=95u
 let half = 0.6
 let code = (code0 gt half) + 2*(code1 gt half) + 4*(code2 gt half) + 8*(code3 gt half) + 16*(code4 gt half) + 32*(code5 gt half)
 

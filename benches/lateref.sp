@@ -11,8 +11,10 @@ pyrsense calibration on a slow ramp with a late reference
 .model pyrsense_cal_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
 
-* supplies, VDD to 3.0 V in 1 ms
-Vvdd    VDD   0     pwl(0 0 1m 3.0)
+* supplies, VDD to 3.0 V in 1 ms, then on to the corner supply
+* The trim is taken near 2.9 V and the offset read at the corner supply, so
+* the run also shows how far the trim moves with VDD.
+Vvdd    VDD   0     pwl(0 0 1m 3.0 1.01m {vdd})
 Vvddl   VDDLS 0     {vlogic}
 Rvddl   VDDLS VDDL  1
 
@@ -35,7 +37,8 @@ Rshn    SHNS  SHN   1
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
-.options method=gear reltol=1e-4
+* eased transient tolerance, as on the cal bench, for the run time
+.options method=gear reltol=1e-3 xtrtol=7
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE)
 
 .control

@@ -26,23 +26,24 @@ Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
 * core rail and shunt
-* After DONE the drop ramps from 0 to 100 mV in 120 us, then a load step
-* takes it to 30 mV and back with 1 us edges.
+* After DONE the drop ramps from 0 to 100 mV in 100 us, then a load step
+* takes it to 30 mV and back with 1 us edges. DONE must come before 72 us.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 0 90u 0 210u 100m 220u 100m 221u 30m 240u 30m 241u 100m 260u 100m)
+Vdrop   SHP   SHNS  pwl(0 0 72u 0 172u 100m 180u 100m 181u 30m 195u 30m 196u 100m 210u 100m)
 Rshn    SHNS  SHN   1
 
 * IP and load
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
-.options method=gear reltol=1e-4
+* eased transient tolerance, as on the cal bench, for the run time
+.options method=gear reltol=1e-3 xtrtol=7
 .save v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(VDD)
 
 .control
 set num_threads=1
-tran 20n 260u
+tran 200n 210u
 
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = t_done * 1e6
@@ -52,12 +53,12 @@ let err = v(out) - v(ref) - 20 * (v(shp) - v(shn))
 wrdata typ_out.txt v(out) v(vdd) v(done) err
 
 * ramp, then 2 us or more after each load-step edge
-meas tran ramp_max  max err from=95u  to=210u
-meas tran ramp_min  min err from=95u  to=210u
-meas tran low_max   max err from=223u to=240u
-meas tran low_min   min err from=223u to=240u
-meas tran high_max  max err from=243u to=260u
-meas tran high_min  min err from=243u to=260u
+meas tran ramp_max  max err from=77u  to=172u
+meas tran ramp_min  min err from=77u  to=172u
+meas tran low_max   max err from=183u to=195u
+meas tran low_min   min err from=183u to=195u
+meas tran high_max  max err from=198u to=210u
+meas tran high_min  min err from=198u to=210u
 
 let worst = vector(6)
 let worst[0] = abs(ramp_max)
@@ -67,7 +68,7 @@ let worst[3] = abs(low_min)
 let worst[4] = abs(high_max)
 let worst[5] = abs(high_min)
 let error_mv = vecmax(worst) * 1000
-if t_done lt 88u
+if t_done lt 72u
   echo "error_mv = $&error_mv"
 end
 .endc

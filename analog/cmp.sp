@@ -1,0 +1,93 @@
+* ---------------------------------------------------------------------------
+* cmp.sp            preamplifier, PMOS StrongARM and SR latch
+* ---------------------------------------------------------------------------
+
+.subckt cmp VDD VSS INP INN PB STRB Q
+
+* ---------------------------------------------------------------------------
+* preamplifier, gain about 8
+* ---------------------------------------------------------------------------
+
+* tail 2 uA, 24/60 of the bias mirror at the same length
+XMPT    TP   PB   VDD  VDD   sg13_hv_pmos w=24u  l=2u   ng=4
+
+* W/L of 10 keeps the pair near weak inversion, area gives 0.5 mV sigma
+XMP1    CP   INP  TP   VDD   sg13_hv_pmos w=40u  l=4u   ng=4
+XMP2    CN   INN  TP   VDD   sg13_hv_pmos w=40u  l=4u   ng=4
+
+* Cascodes with grounded gates hold the pair drains near 1 V while the
+* latch kicks DP and DN, so little of the kick reaches INP and INN.
+XMC1    DP   VSS  CP   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
+XMC2    DN   VSS  CN   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
+
+* 500 kohm loads set the output near 0.5 V and a gain near 8
+XRP1    DP   RP1  VSS  rppd  w=2u   l=640u b=0
+XRP2    RP1  RP2  VSS  rppd  w=2u   l=640u b=0
+XRP3    RP2  RP3  VSS  rppd  w=2u   l=640u b=0
+XRP4    RP3  RP4  VSS  rppd  w=2u   l=640u b=0
+XRP5    RP4  RP5  VSS  rppd  w=2u   l=640u b=0
+XRP6    RP5  VSS  VSS  rppd  w=2u   l=640u b=0
+XRN1    DN   RN1  VSS  rppd  w=2u   l=640u b=0
+XRN2    RN1  RN2  VSS  rppd  w=2u   l=640u b=0
+XRN3    RN2  RN3  VSS  rppd  w=2u   l=640u b=0
+XRN4    RN3  RN4  VSS  rppd  w=2u   l=640u b=0
+XRN5    RN4  RN5  VSS  rppd  w=2u   l=640u b=0
+XRN6    RN5  VSS  VSS  rppd  w=2u   l=640u b=0
+
+* 100 fF per side holds the latch kick off the cascodes, 100 ns settling
+XCP     DP   VSS  cap_cmim w=8u l=8u
+XCN     DN   VSS  cap_cmim w=8u l=8u
+
+* ---------------------------------------------------------------------------
+* StrongARM, evaluates while STRB is low
+* ---------------------------------------------------------------------------
+
+* The tail is a weak current-limiting switch (about 35 uA). A strong
+* switch let the input pair run near 2 V overdrive, where its gain before
+* regeneration fell below 1 and the cross-coupled pairs set a latch
+* offset of 10 mV to 30 mV.
+XMLT    TL   STRB VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
+
+* long pairs, because the kit draws a 3 nm length error per device
+XML1    X1   DP   TL   VDD   sg13_hv_pmos w=32u  l=3u   ng=4
+XML2    X2   DN   TL   VDD   sg13_hv_pmos w=32u  l=3u   ng=4
+
+XML3    OP   ON   X1   VDD   sg13_hv_pmos w=8u   l=2u   ng=2
+XML4    ON   OP   X2   VDD   sg13_hv_pmos w=8u   l=2u   ng=2
+XML5    OP   ON   VSS  VSS   sg13_hv_nmos w=4u   l=2u   ng=1
+XML6    ON   OP   VSS  VSS   sg13_hv_nmos w=4u   l=2u   ng=1
+
+* reset to VSS while STRB is high
+XMR1    OP   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR2    ON   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR3    X1   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR4    X2   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* ---------------------------------------------------------------------------
+* set-reset latch and output
+* ---------------------------------------------------------------------------
+
+XMS1P   SB   OP   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMS1N   SB   OP   VSS  VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMS2P   RB   ON   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMS2N   RB   ON   VSS  VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* NAND pair, both inputs high holds the last decision
+XMQ1P   QL   SB   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMQ2P   QL   QLB  VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMQ1N   QL   SB   NQ   VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMQ2N   NQ   QLB  VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMQ3P   QLB  RB   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMQ4P   QLB  QL   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
+XMQ3N   QLB  RB   NQB  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMQ4N   NQB  QL   VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+
+XMOP    Q    QLB  VDD  VDD   sg13_hv_pmos w=2u   l=0.4u  ng=1
+XMON    Q    QLB  VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* wire loads, estimated
+CW1     DP   VSS  3f
+CW2     DN   VSS  3f
+CW3     STRB VSS  5f
+
+.ends cmp

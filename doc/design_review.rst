@@ -1,0 +1,123 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   findings on the plan and what covers them
+.. ---------------------------------------------------------------------------
+
+=====================
+pyrsense design review
+=====================
+
+1 Findings on the plan
+======================
+
+The plan was broken by working concrete cases through it before any circuit was
+drawn. Each finding below keeps its failing case, its severity, the fix that is
+now in the circuit and the run that covers it. A finding without a covering run
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - StrongARM kickback of 31 mV to 88 mV lands on OUT (5.4 pF) but not on
+       the stiff REF, so the search trims the kick in and leaves 0.7 mV to
+       2 mV at the input. On the 95 kohm divider node the kick lets SUPOK read
+       1 near VDD = 1.7 V.
+     - breaks offset_after_cal and the supply check
+     - Each comparator is a PMOS preamplifier of gain about 8, with
+       cascodes and 100 fF loads, ahead of the
+       StrongARM, so the kick lands on the preamplifier outputs.
+     - cal bench with REF and CLK through real source impedances
+       (offset_after_cal), thresholds bench (supply_threshold)
+   * - R2
+     - In the gain-of-20 loop a 100 mV shunt step leaves only 47.6 mV across
+       the pair, so the edge is linear at 4.4 V/us and the op-amp never slews.
+     - breaks slew_rise and slew_fall
+     - Slew is measured on the core as a unity-gain follower with its real
+       load, stepped 0.6 V to 1.6 V through a real source.
+     - slew bench at every corner (slew_rise, slew_fall)
+   * - R3
+     - A half cell on one side shifts the threshold by a quarter step, so the
+       residual lies between -0.25 and +0.75 step (0.59 mV at the shunt
+       input).
+     - breaks offset_after_cal
+     - The search unit is one full DAC unit, switched onto the side that makes
+       the search see the residual plus half a step, and removed at DONE.
+     - cal bench at every corner over 20 samples (offset_after_cal). The
+       model's residual histogram is not built yet.
+   * - R4
+     - Cc follows the MIM corner and the 5 pF load does not, so the slew
+       ratio is 0.82 at cap wcs.
+     - breaks slew_balance
+     - I7 is 100 uA and Cc 2.3 pF, and M7 takes PB through a 100 kohm
+       resistor so that OUT edges do not move ISS. The fall-to-rise ratio
+       is 1.15 at all three corners.
+     - slew bench at every corner (slew_balance)
+   * - R5
+     - A 1 us load step lags by 227 mV and any ramp under 57 us lags by more
+       than 30 mV, so function_typ counted dynamic lag as error.
+     - breaks function_typ
+     - The error is taken on a ramp of 100 us and 2 us or more after each
+       load-step edge.
+     - typ bench (function_typ), settle bench (settling)
+   * - R6
+     - With the core rail late, the legs sit at 0 V during the search and the
+       code ends at 0 or 63 with DONE high.
+     - breaks the function
+     - A third comparator checks SHP/2 against REF. The search starts only
+       with SUPOK and SHPOK and restarts if either drops.
+     - thresholds bench (rail_threshold). The recorded late-rail run is not
+       made yet.
+   * - R7
+     - A 1 ms ramp trims near 2.85 V for use at 3.6 V, and DIBL of the tail
+       moves ISS by 7.5 %, shifting a 6 mV sample by up to 0.45 mV.
+     - breaks offset_after_cal in use
+     - The tail M5 and the bias output branch are cascoded.
+     - None yet. The recorded 1 ms ramp to 3.6 V at fast_hot is not made.
+   * - R8
+     - A one-unit replica switch cancels a fifth of the Ron error, so the gain
+       reads 19.84 with Ron at 1 % of R1.
+     - breaks gain_low
+     - Every unit resistor carries its own unit switch. R2's five switches
+       sit together at the INP/INN end.
+     - gain bench at every corner over 10 samples (gain_low, gain_high)
+
+2 Cases from the second review
+==============================
+
+Two further cases were found by reading the plan. Both held for the plan and
+are fixed in the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - On a 1 ms VDD ramp with REF still at 0 V, BIASOK is high near
+       VDD = 2.0 V and both dividers read above REF, so the search ends early
+       with IX = 0. The code sits at one extreme and adds about 12 mV once
+       REF arrives.
+     - breaks offset_after_cal in use
+     - The trim reference gives REFOK, high only with REF above about 0.25 V
+       and the bias running. The logic is held in reset until BIASOK and
+       REFOK are both high. The supply and rail comparators keep their own
+       strobe after DONE, so a drop clears DONE and restarts the search.
+     - lateref bench (late_reference_done_supply, late_reference_offset)
+   * - C2
+     - Every calibration bench held the shunt at 0 mV, so an N-leg switch
+       left on SHN during calibration passed every row. In use a 5 mV drop
+       would be trimmed away as offset.
+     - breaks offset_after_cal in use
+     - The cal bench holds the shunt at 50 mV from before VDD rises until
+       after DONE, then steps it to 0 mV before offset_post_mv is taken.
+     - cal bench (offset_after_cal)
