@@ -22,12 +22,12 @@ $(VVP): rtl/pyrsense_cal.sv rtl/pyrsense_cal_cosim.sv
 
 # power-up, calibration, shunt ramp and load step at typical
 typ: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) typ --corner typ --out build/make/typ
+	$(SIGNOFF) sim $(CONFIG) typ --corner typ --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
 # calibration on one mismatch seed
 cal: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 1 --seed $(SEED) --out build/make/cal
+	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 1 --seed $(SEED) -j 1 --out build/make/cal
 
 # tests, then sign-off on every configuration
 check: $(VVP)

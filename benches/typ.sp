@@ -43,6 +43,8 @@ Cload   OUT   0     5p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 200n 210u
 
 meas tran t_done when v(done)=0.6 rise=1

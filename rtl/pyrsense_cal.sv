@@ -103,9 +103,11 @@ module pyrsense_cal (
     end
 
     // comparator strobes
-    // The output comparator is held in reset after DONE to keep its kickback
-    // off OUT, while the supply and rail comparators keep running.
-    assign strb  = clk | done;
-    assign strbs = clk;
+    // Every comparator is held in reset with the logic, so no latch is left
+    // balanced while VDD is still too low to regenerate. The output
+    // comparator stays in reset after DONE to keep its kickback off OUT,
+    // while the supply and rail comparators keep running.
+    assign strb  = clk | done | !rst_n;
+    assign strbs = clk | !rst_n;
 
 endmodule
