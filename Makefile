@@ -27,7 +27,7 @@ typ: $(VVP)
 
 # calibration on one mismatch seed
 cal: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 1 --seed $(SEED) -j 1 --out build/make/cal
+	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal
 
 # tests, then sign-off on every configuration
 check: $(VVP)

@@ -17,15 +17,18 @@ XM1   IA   INN  TAIL VDD  sg13_hv_pmos w=160u l=1u ng=16
 XM2   IB   INP  TAIL VDD  sg13_hv_pmos w=160u l=1u ng=16
 
 * loads carry 10 uA plus half the trim DAC current
-XM3   IA   IA   VSS  VSS  sg13_hv_nmos w=96u  l=2u ng=16
-XM4   IB   IA   VSS  VSS  sg13_hv_nmos w=96u  l=2u ng=16
+XM3   IA   IA   VSS  VSS  sg13_hv_nmos w=132u l=2u ng=22
+XM4   IB   IA   VSS  VSS  sg13_hv_nmos w=132u l=2u ng=22
 
 * ---------------------------------------------------------------------------
 * second stage, I7 = 100 uA
 * ---------------------------------------------------------------------------
 
-* 8.75x M4 for zero systematic offset, moderate inversion for 0.3 V swing
-XM6   OUT  IB   VSS  VSS  sg13_hv_nmos w=840u l=2u ng=140
+* 1 um: at 2 um the output conductance climbs below 0.5 V and halves the
+* gain near 0.33 V at fast_hot. The short channel's higher threshold needs
+* 12.7x the M4 W/L, not the 8.75x current ratio, for zero systematic
+* offset (IB within 3 mV of IA at every corner).
+XM6   OUT  IB   VSS  VSS  sg13_hv_nmos w=840u l=1u ng=140
 * 18x the bias diode, long channel keeps the gain near the top rail
 XM7   OUT  PG   VDD  VDD  sg13_hv_pmos w=1100u l=2u ng=110
 * M7 takes PB through RG so its gate-drain charge stays off the shared PB

@@ -39,7 +39,7 @@ Cload   OUT   0     5p
 
 * The transient tolerance is eased for this long record only: OUT after
 * DONE agrees with a run at reltol=1e-4 within 1 uV (design note "Calibration run time").
-.options method=gear reltol=1e-3 xtrtol=7
+.options method=trap reltol=1e-3 xtrtol=7
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)
 
