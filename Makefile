@@ -25,7 +25,7 @@ typ: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
-# calibration on one mismatch seed
+# calibration on the mismatch draw of SEED
 cal: $(VVP)
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal
 

@@ -27,10 +27,10 @@ Rclk    CLKS  CLK   100
 
 * core rail and shunt
 * The drop is 50 mV from before VDD rises until DONE, so a calibration that
-* still sees SHN would trim the drop away.
+* still sees SHN would trim the drop away. Its steps have 2 us edges.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 72u 50m 72.2u 0 84u 0 84.2u 100m)
+Vdrop   SHP   SHNS  pwl(0 50m 72u 50m 74u 0 84u 0 86u 100m)
 Rshn    SHNS  SHN   1
 
 * IP and load

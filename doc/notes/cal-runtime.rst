@@ -4,9 +4,23 @@ Calibration run time
 Cause
 -----
 
-The first whole-IP calibration run took 11.5 minutes on one thread at reltol 1e-4. XSPICE forces trtol to 1, about 420 transistors cost about 6 ms per Newton iteration, and the record ran for 140 us.
+The first whole-IP calibration run took 11.5 minutes on one thread with
+gear integration at reltol 1e-4. XSPICE holds trtol at 1 while digital
+nodes are present, the roughly 420 transistors cost about 6 ms per Newton
+iteration, and the record ran for 140 us with a 200 ns step limit.
+
+Loosening only the tolerances (gear, reltol 1e-3, xtrtol 7) brought a run
+near one minute, but runs then stopped with "timestep too small" at several
+points: during the VDD ramp (fixed separately, see the note on
+comparator latches at low VDD), at VDD near 2.9 V on the 1 ms ramp, and on the
+0.2 us shunt step after DONE at slow_cold and fast_hot. The same slow_cold
+deck passes the 0.2 us step with gear at reltol 1e-4.
 
 Fix
 ---
 
-The cal bench runs at reltol 1e-3 with xtrtol 7, and its record ends at 96 us. A test on a 40 us window put OUT within 1 uV of the run at reltol 1e-4. The run time that results is given in the datasheet with the run that measured it.
+The cal, typ and lateref benches run trapezoidal integration at reltol
+1e-3 with xtrtol 7, and the cal record ends at 96 us. The shunt steps of
+the cal bench have 2 us edges. A cal run at typical then takes 32 s to
+58 s on one thread. OUT after DONE is compared with a gear run at reltol
+1e-4 in the datasheet.
