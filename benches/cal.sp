@@ -37,8 +37,9 @@ Rshn    SHNS  SHN   1
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
-* The transient tolerance is eased for this long record only: OUT after
-* DONE agrees with a run at reltol=1e-4 within 1 uV (design note "Calibration run time").
+* Trapezoidal integration at eased tolerance keeps this record near half a
+* minute. At typical, offset_post_mv and error_mv agree with a gear run at
+* reltol=1e-4 within 0.01 uV and 1 uV.
 .options method=trap reltol=1e-3 xtrtol=7
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)

@@ -46,7 +46,8 @@ Xfe vdd 0 shp shn ref out t0 t1 t2 t3 t4 t5 shift cal calb pb biasok refok
 Cload   out     0       5p
 
 .options method=gear reltol=1e-4
-.tran 10n {ramp + 40u}
+* the step limit follows the ramp, so a 1 ms ramp is not taken in 10 ns steps
+.tran 10n {ramp + 40u} 0 {min(ramp / 50, 200n)}
 
 .control
 set num_threads=1

@@ -71,14 +71,17 @@ says so.
      - breaks the function
      - A third comparator checks SHP/2 against REF. The search starts only
        with SUPOK and SHPOK and restarts if either drops.
-     - thresholds bench (rail_threshold). The recorded late-rail run is not
-       made yet.
+     - thresholds bench (rail_threshold), laterail bench with the rail
+       rising from 40 us to 80 us and a 50 mV drop arriving during the
+       search (late_rail_search_rail, late_rail_offset)
    * - R7
      - A 1 ms ramp trims near 2.85 V for use at 3.6 V, and DIBL of the tail
        moves ISS by 7.5 %, shifting a 6 mV sample by up to 0.45 mV.
      - breaks offset_after_cal in use
      - The tail M5 and the bias output branch are cascoded.
-     - None yet. The recorded 1 ms ramp to 3.6 V at fast_hot is not made.
+     - lateref bench at every corner, which trims near 2.95 V on a 1 ms
+       ramp and reads the offset at the corner supply, 3.6 V at fast_hot
+       (late_reference_offset)
    * - R8
      - A one-unit replica switch cancels a fifth of the Ron error, so the gain
        reads 19.84 with Ron at 1 % of R1.

@@ -54,37 +54,11 @@ analog/.
 | pyrsense | analog/pyrsense.sp | the whole IP with the logic through d_cosim |
 | pyrsense_cal | rtl/pyrsense_cal.sv | reset, search and DONE on VDDL |
 
-## 2 Ports
-
-The IP has the following ports.
-
-| Port | Direction | Level | Description |
-|---|---|---|---|
-| VDD, VSS | supply | 3.0 V to 3.6 V | analog supply and ground |
-| VDDL | supply | 1.2 V | logic supply, present before VDD rises |
-| SHP, SHN | input | 1.2 V rail | Kelvin sense at the supply and load sides of the shunt |
-| REF | input | 0.5 V | reference |
-| OUT | output | 0.3 V to 2.7 V | REF + 20 (SHP − SHN), into 5 pF |
-| CLK | input | VDDL | 250 kHz calibration clock |
-| DONE | output | VDDL | high once the trim is set |
-| CODE[5:0] | output | VDDL | trim code, for test |
-
-## 3 Operation
-
-The logic is held in reset, with every comparator in reset, until BIASOK
-and REFOK are both high, and the release passes a two-flop synchroniser.
-It then waits for SUPOK (VDD above about 2.86 V) and SHPOK (SHP above
-about 1.0 V), switches the search unit in and decides the six bits from
-the MSB down, one per clock. At the end it removes the search unit, drops
-CAL, stops the output comparator's strobe and raises DONE. The supply and
-rail comparators keep their strobe, so a drop of either after DONE clears
-DONE and starts the trim again from mid-code.
-
-## 4 Results
+## 2 Results
 
 RESULTS
 
-## 5 Use
+## 3 Use
 
 The tools below must be on PATH: ngspice 45 with the IHP SG13G2 kit under
 PDK_ROOT, Icarus Verilog (iverilog, and ivlng for d_cosim), make, Python 3
@@ -100,7 +74,7 @@ with numpy, matplotlib and pytest, and `signoff`.
 signoff's sim command draws at least two mismatch samples, so `make cal`
 prints the first two samples of the draw.
 
-## 6 Sign-off
+## 4 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
 specification on the benches in benches/ at the corners of
@@ -110,6 +84,6 @@ that failed is listed in signoff/pending, which `.ci/run` prints before it
 calls `make check`. The parts of the IP that are not built yet are listed
 there too.
 
-The design failures met so far, each with its cause and fix, are in
-doc/notes/, and the findings of the design review with the runs that
-cover them are in doc/design_review.rst.
+The datasheet is doc/datasheet.rst. The design failures met so far, each
+with its cause and fix, are in doc/notes/, and the findings of the design
+review with the runs that cover them are in doc/design_review.rst.
