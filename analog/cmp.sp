@@ -2,14 +2,18 @@
 * cmp.sp            preamplifier, PMOS StrongARM and SR latch
 * ---------------------------------------------------------------------------
 
-.subckt cmp VDD VSS INP INN PB STRB Q
+.subckt cmp VDD VSS INP INN PB STRB OFF Q
 
 * ---------------------------------------------------------------------------
 * preamplifier, gain about 8
 * ---------------------------------------------------------------------------
 
 * tail 2 uA, 24/60 of the bias mirror at the same length
-XMPT    TP   PB   VDD  VDD   sg13_hv_pmos w=24u  l=2u   ng=4
+XMPT    TS   PB   VDD  VDD   sg13_hv_pmos w=24u  l=2u   ng=4
+
+* OFF high opens the tail, so a comparator that is not needed draws no
+* tail current and its pair does not turn on and off as its input swings
+XMPE    TP   OFF  TS   VDD   sg13_hv_pmos w=8u   l=0.45u ng=1
 
 * W/L of 10 keeps the pair near weak inversion, area gives 0.5 mV sigma
 XMP1    CP   INP  TP   VDD   sg13_hv_pmos w=40u  l=4u   ng=4
@@ -19,6 +23,13 @@ XMP2    CN   INN  TP   VDD   sg13_hv_pmos w=40u  l=4u   ng=4
 * latch kicks DP and DN, so little of the kick reaches INP and INN.
 XMC1    DP   VSS  CP   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
 XMC2    DN   VSS  CN   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
+
+* each cascode source is bled to VSS with about 80 nA, so neither floats
+* while its side of the pair is off
+XMBB    NB   PB   VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
+XMBD    NB   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
+XMBP    CP   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
+XMBN    CN   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
 
 * 500 kohm loads set the output near 0.5 V and a gain near 8
 XRP1    DP   RP1  VSS  rppd  w=2u   l=640u b=0

@@ -16,9 +16,9 @@ Xfe     VDD VSS SHP SHN REF OUT TH0 TH1 TH2 TH3 TH4 TH5 SHIFTH CALH CALBH
 Xdiv    VDD VSS SHP VDIV SHPD                                    supdiv
 
 * comparators
-Xcmpout VDD VSS OUT  REF PB STRBH  CMPH                          cmp
-Xcmpsup VDD VSS VDIV REF PB STRBSH SUPH                          cmp
-Xcmpshp VDD VSS SHPD REF PB STRBSH SHPH                          cmp
+Xcmpout VDD VSS OUT  REF PB STRBH  CALBH CMPH                    cmp
+Xcmpsup VDD VSS VDIV REF PB STRBSH VSS   SUPH                    cmp
+Xcmpshp VDD VSS SHPD REF PB STRBSH VSS   SHPH                    cmp
 
 * ---------------------------------------------------------------------------
 * down to the logic supply

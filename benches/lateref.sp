@@ -27,10 +27,10 @@ Cref    REF   0     2p
 Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
-* core rail and shunt, 50 mV during calibration, then 0 mV
+* core rail and shunt, 50 mV during calibration, then 0 mV with a 2 us edge
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 1.05m 50m 1.0502m 0)
+Vdrop   SHP   SHNS  pwl(0 50m 1.05m 50m 1.052m 0)
 Rshn    SHNS  SHN   1
 
 * IP and load

@@ -31,8 +31,8 @@ Rclk    CK0   CK   1k
 Xbias   VDD  0    PB   PBC  BIASOK           bias
 Xls     VDDL VDD  0    CK   STRB STRBB       lsup
 Xdiv    VDD  0    SHP  VDIV SHPD             supdiv
-Xsup    VDD  0    VDIV REF  PB   STRB SUPOK  cmp
-Xshp    VDD  0    SHPD REF  PB   STRB SHPOK  cmp
+Xsup    VDD  0    VDIV REF  PB   STRB 0    SUPOK  cmp
+Xshp    VDD  0    SHPD REF  PB   STRB 0    SHPOK  cmp
 
 * logic inputs behind the down shifters
 Csup    SUPOK 0   10f

@@ -21,7 +21,7 @@ Fix
 
 The cal, typ and lateref benches run trapezoidal integration at reltol
 1e-3 with xtrtol 7, and the cal record ends at 96 us. The shunt steps of
-the cal bench have 2 us edges. A cal run at typical then takes 32 s to
-58 s on one thread. At typical, with the 0.2 us steps still in, the run
+the cal and lateref benches have 2 us edges. A cal run then takes 32 s at typical,
+58 s at slow_cold and 36 s at fast_hot on one thread. At typical, with the 0.2 us steps still in, the run
 gave offset_post_mv 0.041645 and error_mv -1.3161 against 0.041635 and
 -1.3151 from the same deck with gear at reltol 1e-4, which took 556 s.
