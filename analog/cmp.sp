@@ -24,12 +24,11 @@ XMP2    CN   INN  TP   VDD   sg13_hv_pmos w=40u  l=4u   ng=4
 XMC1    DP   VSS  CP   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
 XMC2    DN   VSS  CN   VDD   sg13_hv_pmos w=20u  l=1u   ng=2
 
-* each cascode source is bled to VSS with about 80 nA, so neither floats
-* while its side of the pair is off
-XMBB    NB   PB   VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
-XMBD    NB   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
-XMBP    CP   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
-XMBN    CN   NB   VSS  VSS   sg13_hv_nmos w=2u   l=4u   ng=1
+* about 80 nA into each cascode source keeps both cascodes conducting, so
+* CP and CN hold their level while a large input turns one side of the
+* pair off
+XMKP    CP   PB   VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
+XMKN    CN   PB   VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
 
 * 500 kohm loads set the output near 0.5 V and a gain near 8
 XRP1    DP   RP1  VSS  rppd  w=2u   l=640u b=0

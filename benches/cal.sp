@@ -8,7 +8,7 @@ pyrsense calibration at power-up
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
 
-.model pyrsense_cal_logic d_cosim simulation="ivlng"
+.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
 + sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
 
 * supplies
@@ -40,7 +40,7 @@ Cload   OUT   0     5p
 * Trapezoidal integration at eased tolerance keeps this record near half a
 * minute. At typical, offset_post_mv and error_mv agree with a gear run at
 * reltol=1e-4 within 0.01 uV and 1 uV.
-.options method=trap reltol=1e-3 xtrtol=7
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)
 

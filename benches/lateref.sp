@@ -8,7 +8,7 @@ pyrsense calibration on a slow ramp with a late reference
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
 
-.model pyrsense_cal_logic d_cosim simulation="ivlng"
+.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
 + sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
 
 * supplies, VDD to 3.0 V in 1 ms, then on to the corner supply
@@ -38,7 +38,7 @@ Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
 * eased transient tolerance, as on the cal bench, for the run time
-.options method=trap reltol=1e-3 xtrtol=7
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE)
 
 .control

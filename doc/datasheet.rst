@@ -102,8 +102,8 @@ sequence is given in the following table.
 3.2 Normal operation
 --------------------
 
-After DONE the output comparator is held in reset, so no kickback reaches
-OUT. The supply and rail comparators keep running, and a drop of VDD or
+After DONE the output comparator is held in reset with its preamplifier
+switched off, so no kickback reaches OUT. The supply and rail comparators keep running, and a drop of VDD or
 the core rail below its threshold clears DONE and starts the trim again
 from mid-code.
 

@@ -47,7 +47,7 @@ analog/.
 | trimdac | analog/trimdac.sp | 32:16:8:4:2:1 PMOS cells, fixed unit and search unit |
 | core | analog/core.sp | opamp and trimdac |
 | gainnet | analog/gainnet.sp | R1 of four 80 kohm units, R2 of five, each with its switch (made by analog/gainnet.py) |
-| cmp | analog/cmp.sp | preamplifier, PMOS StrongARM and set-reset latch |
+| cmp | analog/cmp.sp | preamplifier with a tail switch, PMOS StrongARM and set-reset latch |
 | supdiv | analog/supdiv.sp | VDD × 7/40 and SHP / 2 dividers |
 | lsup, lsdn | analog/lsup.sp, analog/lsdn.sp | level shifters between VDDL and VDD |
 | frontend | analog/frontend.sp | bias, dacref, core and gainnet |
