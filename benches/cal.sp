@@ -8,6 +8,8 @@ pyrsense calibration at power-up
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
 
+* The logic answers 10 ns after an input changes. With the default 1 ns,
+* some mismatch runs stopped in ngspice just after a logic output changed.
 .model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
 + sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
 
@@ -37,9 +39,9 @@ Rshn    SHNS  SHN   1
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
 Cload   OUT   0     5p
 
-* Trapezoidal integration at eased tolerance keeps this record near half a
-* minute. At typical, offset_post_mv and error_mv agree with a gear run at
-* reltol=1e-4 within 0.01 uV and 1 uV.
+* Trapezoidal integration at reltol 1e-3 keeps this record under a minute.
+* rshunt removed stops that ngspice reported at the thermal nodes of the
+* rppd resistors.
 .options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)

@@ -8,6 +8,8 @@ pyrsense power-up, shunt ramp and load step at typical
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
 
+* The logic answers 10 ns after an input changes. With the default 1 ns,
+* some mismatch runs stopped in ngspice just after a logic output changed.
 .model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
 + sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
 

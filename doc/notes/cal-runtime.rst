@@ -1,5 +1,5 @@
-Calibration run time
-====================
+Calibration run time and stops in ngspice
+=========================================
 
 Cause
 -----
@@ -9,20 +9,53 @@ gear integration at reltol 1e-4. XSPICE holds trtol at 1 while digital
 nodes are present, the roughly 420 transistors cost about 6 ms per Newton
 iteration, and the record ran for 140 us with a 200 ns step limit.
 
-Loosening the tolerances (gear, reltol 1e-3, xtrtol 7) brought a run near
-one minute, but runs then stopped with "timestep too small" at several
-points. Two of them had causes in the circuit, which are fixed and
-described in their own notes (comparator latches balanced at low VDD,
-and the output comparator turning on and off with OUT). The third, on
-the 1 ms ramp near VDD = 2.9 V, went away with trapezoidal integration.
+With eased tolerances a run took under a minute, but runs then stopped
+with "timestep too small" at points that each setting moved about. Two of
+those points had causes in the circuit, which are fixed and described in
+their own notes (comparator latches balanced at low VDD, and comparator
+cascodes turning off with a large input). The rest came at steps where a
+logic output changed, at the bias start-up and at the shunt steps, and
+moved from sample to sample as the options changed.
 
 Fix
 ---
 
-The cal, typ and lateref benches run trapezoidal integration at reltol
-1e-3 with xtrtol 7, the cal record ends at 96 us, and the shunt steps
-of the cal and lateref benches have 2 us edges. A nominal cal run then
-takes 37 s at typical, 71 s at slow_cold and 40 s at fast_hot, each on
-one thread while other runs shared the machine. Before the comparator
-change, a typical run with 0.2 us steps gave offset_post_mv 0.041645 and error_mv -1.3161 against 0.041635 and
--1.3151 from the same deck with gear at reltol 1e-4, which took 556 s.
+The cal, typ, lateref and laterail benches run trapezoidal integration at
+reltol 1e-3 with xtrtol 7 and rshunt 1e12, the logic answers its inputs
+after 10 ns in d_cosim, the cal record ends at 96 us, and the shunt steps
+of the cal and lateref benches have 2 us edges. The settings below were
+each run on the cal bench over 20 mismatch samples at every corner, and
+the count is the number of the 60 sample runs that stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Setting
+     - Runs stopped
+   * - trap, reltol 1e-3, xtrtol 7, rshunt, logic delay 10 ns
+     - 1 (typ sample 8)
+   * - the same with xtrtol 5
+     - 2
+   * - the same with a 2 ns edge on the logic bridge
+     - 3
+   * - the same with a logic delay of 20 ns
+     - 8
+   * - the same with a logic delay of 250 ns
+     - 60
+   * - the same with reltol 5e-4
+     - 7
+   * - the same with the comparator latches skewed to power up with Q low
+     - 3
+   * - the same with STRB and STRBS made from CLK by cells outside the
+       logic
+     - 23
+
+The first setting is used. The sample that still stops, and the stops of
+the lateref bench at typical and the laterail bench at typical and
+slow_cold during the VDD ramp, are listed among the open items of the
+sign-off with their causes. The failures cluster at events where many
+nodes switch at once: the bias start-up, the comparator strobes and the
+logic outputs. Reltol 1e-4 with gear, which the kit notes advise, also
+stopped once in a trial at a comparator strobe, and takes about ten times
+as long.
