@@ -6,6 +6,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 import pytest
@@ -17,6 +18,24 @@ from measure.readers import read_plot, read_raw, read_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
 ROOT = pathlib.Path(__file__).parent.parent
+_made = {}
+
+
+def case(name):
+    """Path of a raw-file case, written by ngspice from cases/rawcase.sp once per session."""
+    if "folder" not in _made:
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="rawcase."))
+        deck = folder / "rawcase.sp"
+        deck.write_text((CASES / "rawcase.sp").read_text())
+        result = subprocess.run(["ngspice", "-b", "rawcase.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=120)
+        if result.returncode != 0:
+            raise RuntimeError(f"ngspice could not write the raw cases: {result.stderr[-400:]}")
+        _made["folder"] = folder
+    path = _made["folder"] / name
+    if not path.is_file():
+        raise RuntimeError(f"ngspice did not write {name}")
+    return path
 
 
 # ---------------------------------------------------------------------------
@@ -81,7 +100,7 @@ def figures(output):
 
 @pytest.mark.parametrize("name", ["ramp_ascii.raw", "ramp_binary.raw"])
 def test_raw_transient(name):
-    plot = read_plot(CASES / name, "tran")
+    plot = read_plot(case(name), "tran")
     t, source = plot["time"], plot["v(a)"]
     assert len(t) == 33
     assert plot.scale is t
@@ -91,22 +110,22 @@ def test_raw_transient(name):
 
 def test_raw_ascii_and_binary_agree():
     for kind in ("ramp", "lowpass"):
-        ascii_plot = read_raw(CASES / f"{kind}_ascii.raw")[-1]
-        binary_plot = read_raw(CASES / f"{kind}_binary.raw")[-1]
+        ascii_plot = read_raw(case(f"{kind}_ascii.raw"))[-1]
+        binary_plot = read_raw(case(f"{kind}_binary.raw"))[-1]
         for name in ascii_plot.vectors:
             assert np.allclose(ascii_plot[name], binary_plot[name], rtol=1e-12, atol=0)
 
 
 @pytest.mark.parametrize("name", ["lowpass_ascii.raw", "lowpass_binary.raw"])
 def test_raw_complex(name):
-    plot = read_plot(CASES / name, "ac")
+    plot = read_plot(case(name), "ac")
     frequency, response = plot["frequency"].real, plot["v(b)"]
     expected = 1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-9)
     assert np.allclose(response, expected, rtol=1e-9)
 
 
 def test_raw_missing_vector():
-    plot = read_plot(CASES / "ramp_ascii.raw")
+    plot = read_plot(case("ramp_ascii.raw"))
     with pytest.raises(MeasureError, match="no vector 'v\\(out\\)'"):
         plot["v(out)"]
 
@@ -129,7 +148,7 @@ def test_raw_empty_file(tmp_path):
 
 @pytest.mark.parametrize("cut", [1, 8, 100])
 def test_raw_binary_truncated(tmp_path, cut):
-    data = (CASES / "ramp_binary.raw").read_bytes()
+    data = (case("ramp_binary.raw")).read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(data[:-cut])
     with pytest.raises(MeasureError, match="truncated"):
@@ -137,7 +156,7 @@ def test_raw_binary_truncated(tmp_path, cut):
 
 
 def test_raw_ascii_truncated(tmp_path):
-    text = (CASES / "ramp_ascii.raw").read_text()
+    text = (case("ramp_ascii.raw")).read_text()
     path = tmp_path / "cut.raw"
     path.write_text(text[: len(text) * 2 // 3])
     with pytest.raises(MeasureError, match="truncated|garbled|not a number"):
@@ -145,7 +164,7 @@ def test_raw_ascii_truncated(tmp_path):
 
 
 def test_raw_header_cut(tmp_path):
-    text = (CASES / "ramp_binary.raw").read_bytes()
+    text = (case("ramp_binary.raw")).read_bytes()
     path = tmp_path / "cut.raw"
     path.write_bytes(text[:120])
     with pytest.raises(MeasureError):
@@ -153,7 +172,7 @@ def test_raw_header_cut(tmp_path):
 
 
 def test_raw_garbled_value(tmp_path):
-    text = (CASES / "ramp_ascii.raw").read_text()
+    text = (case("ramp_ascii.raw")).read_text()
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace("2.000000000000000e-04", "2.0000x0000000000e-04", 1))
     with pytest.raises(MeasureError, match="not a number"):
@@ -161,7 +180,7 @@ def test_raw_garbled_value(tmp_path):
 
 
 def test_raw_garbled_header(tmp_path):
-    text = (CASES / "ramp_ascii.raw").read_text()
+    text = (case("ramp_ascii.raw")).read_text()
     path = tmp_path / "garbled.raw"
     path.write_text(text.replace("No. Points: 33", "No. Points: many"))
     with pytest.raises(MeasureError, match="point count"):
@@ -176,7 +195,7 @@ def test_raw_not_a_raw_file(tmp_path):
 
 
 def test_raw_trailing_garbage(tmp_path):
-    data = (CASES / "ramp_binary.raw").read_bytes()
+    data = (case("ramp_binary.raw")).read_bytes()
     path = tmp_path / "extra.raw"
     path.write_bytes(data + b"\x00\x01junk")
     with pytest.raises(MeasureError, match="Title"):

@@ -3,8 +3,9 @@ raw file fixtures for the measure tests
 * rawcase.sp        writes the raw-file cases of the measure tests
 * ---------------------------------------------------------------------------
 
-* Run with ngspice -b rawcase.sp in this folder. It writes ramp_ascii.raw,
-* ramp_binary.raw, lowpass_ascii.raw and lowpass_binary.raw.
+* The measure tests run it with ngspice -b in a temporary folder, where it
+* writes ramp_ascii.raw, ramp_binary.raw, lowpass_ascii.raw and
+* lowpass_binary.raw.
 
 V1 a 0 dc 0 ac 1 pwl(0 0 1u 1)
 R1 a b 1k
