@@ -110,7 +110,67 @@ from mid-code.
 4 Characteristics
 =================
 
-RESULTS
+The characteristics of the schematic are given in the following table,
+with the limits of the specification. They come from the sign-off run that
+`.ci/run` made on a clean clone of commit b9d36d1. Rows that the run could
+not measure everywhere are open, and the README gives their status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+   * - Gain from 0.5 V to 2.5 V at OUT
+     - 19.8 V/V to 20.2 V/V
+     - 19.959 V/V to 19.996 V/V
+     - all, 10 samples
+   * - Error at 100 mV after calibration
+     - at most 30 mV
+     - -1.58 mV
+     - fast_hot
+   * - Error on a 100 us ramp and after a load step
+     - at most 30 mV
+     - 5.71 mV
+     - typ
+   * - Offset after calibration
+     - within ±0.5 mV
+     - -0.265 mV to 0.312 mV
+     - 59 of 60 sample runs
+   * - DONE after VDD reaches 3.0 V
+     - at most 50 us
+     - 37.0 us
+     - slow_cold
+   * - Output swing at VDD 3.0 V
+     - 0.3 V to 2.7 V
+     - 0.262 V to 2.784 V
+     - fast_hot
+   * - Slew rate as a follower, rise and fall
+     - at least 5 V/us
+     - 5.52 V/us and 6.29 V/us
+     - slow_cold
+   * - Settling of a 1 V step to 1 %
+     - at most 2 us
+     - 1.13 us
+     - slow_cold
+   * - Phase margin, op-amp loop and trim reference
+     - at least 60 degrees
+     - 73.5 and 64.7 degrees
+     - fast_hot, slow_cold
+   * - Bias start-up after the VDD ramp
+     - at most 10 us
+     - 5.87 us
+     - slow_cold
+   * - SUPOK and SHPOK thresholds
+     - 2.80 V to 2.95 V, 0.95 V to 1.05 V
+     - 2.864 V, 1.002 V
+     - all
+   * - Supply current after DONE
+     - at most 250 uA
+     - 155.9 uA
+     - typ
 
 5 Typical waveform
 ==================
@@ -122,4 +182,5 @@ high.
 
 .. image:: figures/typ_out.png
 
-FIGURE_RUN
+The plot was made by doc/figures/plot_out.py from `make typ` at commit
+176ee25, whose typ bench gives the same 5.71 mV as the sign-off run.

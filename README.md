@@ -56,7 +56,44 @@ analog/.
 
 ## 2 Results
 
-RESULTS
+The table below gives the worst figure of each row over the corners and
+mismatch samples, from the schematic with junction areas and estimated
+wire loads. Every figure comes from the `signoff run signoff/pyrsense.toml`
+that `.ci/run` made on a clean clone of commit b9d36d1 (590 s wall time on
+eight cores). Rows marked open are listed in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| offset after calibration | ±0.5 mV | -0.265 mV to 0.312 mV (59 of 60 runs) | slow_cold, typ | open, one typ sample stops in ngspice |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.0 us (59 of 60 runs) | slow_cold | open, same sample |
+| offset before trim (stretch) | ±12 mV | -1.33 mV to 1.80 mV (59 of 60 runs) | fast_hot | printed |
+| rising slew, follower | ≥ 5 V/us | 5.52 V/us | slow_cold | met |
+| falling slew, follower | ≥ 5 V/us | 6.29 V/us | slow_cold | met |
+| fall over rise slew | 0.8 to 1.25 | 1.14 | slow_cold | met |
+| settling, 1 V step to 1 % | ≤ 2 us | 1.13 us | slow_cold | met |
+| phase margin, op-amp loop | ≥ 60 deg | 73.5 deg | fast_hot | met |
+| phase margin, trim reference | ≥ 60 deg | 64.7 deg | slow_cold | met |
+| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 5.87 us | slow_cold, 1 us ramp | met |
+| swing low, VDD 3.0 V | ≤ 0.3 V | 0.262 V | fast_hot | met |
+| swing high, VDD 3.0 V | ≥ 2.7 V | 2.784 V | fast_hot | met |
+| gain, least | ≥ 19.8 V/V | 19.959 V/V | fast_hot sample 4 | met |
+| gain, greatest | ≤ 20.2 V/V | 19.996 V/V | slow_cold sample 8 | met |
+| supply current after DONE | ≤ 250 uA | 155.9 uA | typ | met |
+| offset drift (stretch) | ±5 uV/C | 1.68 uV/C | typ sample 10 | met |
+| function at typical (ramp and load step) | ≤ 30 mV | 5.71 mV | typ | met |
+| error at 100 mV after calibration | ≤ 30 mV | -1.58 mV | fast_hot | met |
+| supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.864 V | all | met |
+| rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | all | met |
+| VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V (2 of 3 corners) | slow_cold, fast_hot | open, typ run stops in ngspice |
+| offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.047 mV (2 of 3 corners) | slow_cold | open, typ run stops in ngspice |
+| SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V (1 of 3 corners) | fast_hot | open, typ and slow_cold runs stop in ngspice |
+| offset, late rail and drop during search | ±0.5 mV | 0.044 mV (1 of 3 corners) | fast_hot | open, typ and slow_cold runs stop in ngspice |
+| model, logic bench, reset test, flow | | | | open, not built yet |
+
+One calibration run at typical takes 36 s on one thread of an otherwise
+idle machine (ngspice on the deck that this run used). Under `.ci/run`,
+with eight runs at once, the 63 calibration runs took 41 s at the median
+and 56 s at the most.
 
 ## 3 Use
 
