@@ -183,4 +183,4 @@ high.
 .. image:: figures/typ_out.png
 
 The plot was made by doc/figures/plot_out.py from `make typ` at commit
-176ee25, whose typ bench gives the same 5.71 mV as the sign-off run.
+cc67c3c, whose typ bench gives the same 5.71 mV as the sign-off run.
