@@ -2,16 +2,29 @@
 # Makefile          build, simulate and check pyrsense
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/pyrsense.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VVP     := build/rtl/pyrsense_cal.vvp
-SEED    ?= 7
+PYTHON       ?= python3
+SIGNOFF      ?= signoff
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CONFIG       := signoff/pyrsense.toml
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP          := build/rtl/pyrsense_cal.vvp
+CORE_GDS     := build/layout/core.gds
+SEED         ?= 7
+JOBS         ?= 8
 
-.PHONY: all rtl typ cal check clean
+# crossings of the specification's ranges, run outside CI
+CROSS_CONFIG  := signoff/crossings/crossings.toml
+CROSS_CORNERS := ss_low_hot,ff_low_hot,ff_low_cold,tt_passive_bcs,tt_passive_wcs
+CROSS_BENCHES := startup loop slew settle swing gain trimstep refok thresholds unpowered cal
 
-all: rtl
+.PHONY: all rtl gds typ cal cal100 lateref-slow crossings layout check clean
+
+all: rtl gds
+
+# ---------------------------------------------------------------------------
+# build
+# ---------------------------------------------------------------------------
 
 # logic for d_cosim
 rtl: $(VVP)
@@ -20,18 +33,61 @@ $(VVP): rtl/pyrsense_cal.sv rtl/pyrsense_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pyrsense_cal_cosim -o $@ rtl/pyrsense_cal_cosim.sv rtl/pyrsense_cal.sv
 
+# drawn core
+gds: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py -rd out=$@
+
+# ---------------------------------------------------------------------------
+# runs while designing
+# ---------------------------------------------------------------------------
+
 # power-up, calibration, shunt ramp and load step at typical
-typ: $(VVP)
+typ: $(VVP) $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) typ --corner typ --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
-# calibration on the mismatch draw of SEED
-cal: $(VVP)
-	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal
+# calibration on sample 1 of the mismatch draw SEED (ngspice seed SEED * 10000 + 1)
+cal: $(VVP) $(CORE_GDS)
+	mkdir -p build/make
+	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal > build/make/cal.log
+	@echo "seed $(SEED), sample 1, typ"
+	@grep -E '^(trim_code|offset_pre_mv|offset_post_mv|done_us) =' build/make/cal/spec/cal/typ_sample_1/run.log
 
-# tests, then sign-off on every configuration
-check: $(VVP)
+# calibration over 100 samples of draw 9, which CI does not use
+cal100: $(VVP) $(CORE_GDS)
+	mkdir -p build/make
+	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 100 --seed 9 -j $(JOBS) --out build/make/cal100 > build/make/cal100.log; \
+	grep -E '^(cal typ mismatch|row offset_after_cal|row offset_before_cal|row cal_done_time)' build/make/cal100.log
+
+# REF rising with a 100 us time constant on a 1 ms VDD ramp, outside the
+# restriction that the datasheet states
+lateref-slow: $(VVP) $(CORE_GDS)
+	mkdir -p build/make
+	$(SIGNOFF) sim $(CONFIG) lateref --corner typ,slow_cold,fast_hot --at cref=100n -j 3 --out build/make/lateref_slow > build/make/lateref_slow.log; \
+	grep -E '^(lateref|row)' build/make/lateref_slow.log
+
+# each block's shortest bench at the crossings
+crossings: $(VVP) $(CORE_GDS)
+	mkdir -p build/make
+	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/make/crossings > build/make/crossings.log; \
+	grep -E '^row' build/make/crossings.log
+
+# ---------------------------------------------------------------------------
+# layout and sign-off
+# ---------------------------------------------------------------------------
+
+# core GDS, own rule counts, then DRC, LVS, extraction and the core's row
+layout: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
+
+# tests, rule counts, then sign-off on every configuration
+check: $(VVP) $(CORE_GDS)
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(CORE_GDS)
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 clean:

@@ -52,11 +52,17 @@ XCN     DN   VSS  cap_cmim w=8u l=8u
 * StrongARM, evaluates while STRB is low
 * ---------------------------------------------------------------------------
 
+* STRB is slowed to a 5 ns time constant inside the comparator. With the
+* shifter's 1.5 ns edge the reset switches' gate charge drove X1 and X2
+* 0.7 V below VSS as the latch began to regenerate, and ngspice stopped.
+XRS     STRB STRBI VSS   rppd  w=0.5u l=96u  b=0
+XCS     STRBI VSS        cap_cmim w=8u l=8u
+
 * The tail is a weak current-limiting switch (about 35 uA). A strong
 * switch let the input pair run near 2 V overdrive, where its gain before
 * regeneration fell below 1 and the cross-coupled pairs set a latch
 * offset of 10 mV to 30 mV.
-XMLT    TL   STRB VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
+XMLT    TL   STRBI VDD  VDD   sg13_hv_pmos w=1u   l=2u   ng=1
 
 * long pairs, because the kit draws a 3 nm length error per device
 XML1    X1   DP   TL   VDD   sg13_hv_pmos w=32u  l=3u   ng=4
@@ -68,29 +74,26 @@ XML5    OP   ON   VSS  VSS   sg13_hv_nmos w=4u   l=2u   ng=1
 XML6    ON   OP   VSS  VSS   sg13_hv_nmos w=4u   l=2u   ng=1
 
 * reset to VSS while STRB is high
-XMR1    OP   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMR2    ON   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMR3    X1   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMR4    X2   STRB VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR1    OP   STRBI VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR2    ON   STRBI VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR3    X1   STRBI VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMR4    X2   STRBI VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
 
 * ---------------------------------------------------------------------------
 * set-reset latch and output
 * ---------------------------------------------------------------------------
 
-XMS1P   SB   OP   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMS1N   SB   OP   VSS  VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMS2P   RB   ON   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMS2N   RB   ON   VSS  VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1
+* OP or ON pulls one side of a weak cross-coupled pair low. A NAND latch
+* left its stack midpoints floating, and ngspice pumped them to 7 V over
+* the strobes until a run stopped.
+XMSN    QLB  OP   VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+XMRN    QL   ON   VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
 
-* NAND pair, both inputs high holds the last decision
-XMQ1P   QL   SB   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMQ2P   QL   QLB  VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMQ1N   QL   SB   NQ   VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMQ2N   NQ   QLB  VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMQ3P   QLB  RB   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMQ4P   QLB  QL   VDD  VDD   sg13_hv_pmos w=1u   l=0.4u  ng=1
-XMQ3N   QLB  RB   NQB  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMQ4N   NQB  QL   VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
+* weak enough for a 1u pull-down to flip at ss, 3.0 V, 0 C
+XMQ1P   QL   QLB  VDD  VDD   sg13_hv_pmos w=0.3u l=2u   ng=1
+XMQ1N   QL   QLB  VSS  VSS   sg13_hv_nmos w=0.3u l=2u   ng=1
+XMQ2P   QLB  QL   VDD  VDD   sg13_hv_pmos w=0.3u l=2u   ng=1
+XMQ2N   QLB  QL   VSS  VSS   sg13_hv_nmos w=0.3u l=2u   ng=1
 
 XMOP    Q    QLB  VDD  VDD   sg13_hv_pmos w=2u   l=0.4u  ng=1
 XMON    Q    QLB  VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1

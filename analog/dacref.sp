@@ -30,10 +30,11 @@ XMPO  PBT  NP   VDD  VDD  sg13_hv_pmos w=4u   l=2u ng=1
 * reference source and RX
 * ---------------------------------------------------------------------------
 
-* 58 DAC units in parallel, each 2u wide with two 10u devices in series
-* (58 rather than 62 sets the step to 0.40 mV at the shunt input)
-XMXA  XS   PBT  VDD  VDD  sg13_hv_pmos w=116u l=10u ng=58
-XMXB  FORCE PBT XS   VDD  sg13_hv_pmos w=116u l=10u ng=58
+* 56 DAC units in parallel, each 2u wide with two 10u devices in series.
+* The step in the loop is 2 Iunit / gm1 x 21/20, and 56 units centre it
+* near 0.40 mV at the shunt input with gm1 near 240 uS.
+XMXA  XS   PBT  VDD  VDD  sg13_hv_pmos w=112u l=10u ng=56
+XMXB  FORCE PBT XS   VDD  sg13_hv_pmos w=112u l=10u ng=56
 
 * RX is 12 units of RB in series, 200 kohm
 XRX1  FORCE R1  VSS  rppd w=2u l=128u b=0
@@ -53,12 +54,15 @@ XRX12 R11  VSS  VSS  rppd w=2u l=128u b=0
 * REFOK detector
 * ---------------------------------------------------------------------------
 
-* IX / 10 from PBT against 0.125 uA from PB, so REFOK trips near REF = 0.26 V
+* 6/56 of IX from PBT against 0.156 uA from PB. The bias current rises with
+* temperature, so REFOK trips near 0.29 V at 0 C and 0.43 V at 110 C. The
+* logic's hold-off after REFOK covers the rest of the settling of REF.
 XMRA  RS   PBT  VDD  VDD  sg13_hv_pmos w=12u  l=10u ng=6
 XMRB  RD   PBT  RS   VDD  sg13_hv_pmos w=12u  l=10u ng=6
-XMK1  KD   PB   VDD  VDD  sg13_hv_pmos w=3u   l=2u ng=1
-XMK2  KD   KD   VSS  VSS  sg13_hv_nmos w=4u   l=4u ng=1
-XMK3  RD   KD   VSS  VSS  sg13_hv_nmos w=2u   l=4u ng=1
+* 1 uA copy of PB, large for matching, divided by 6.4 in the NMOS mirror
+XMK1  KD   PB   VDD  VDD  sg13_hv_pmos w=12u  l=2u ng=2
+XMK2  KD   KD   VSS  VSS  sg13_hv_nmos w=32u  l=8u ng=8
+XMK3  RD   KD   VSS  VSS  sg13_hv_nmos w=5u   l=8u ng=1
 * the PMOS drain junctions couple a fast VDD ramp into RD, so RD gets
 * 55 fF to VSS to stay low while the bias is still dead
 XCR   RD   VSS  cap_cmim w=6u  l=6u

@@ -8,11 +8,11 @@ import pathlib
 L = "618.8u"
 RES = f"rppd    w=2u   l={L} b=0"
 NM = "sg13_hv_nmos w=10u l=0.45u ng=1"
-PM = "sg13_hv_pmos w=4u  l=0.4u  ng=1"
 
-def tg(name, a, b, ng, pg, out):
-    out.append(f"XN{name:<6} {a:<5} {ng:<5} {b:<5} VSS  {NM}")
-    out.append(f"XP{name:<6} {a:<5} {pg:<5} {b:<5} VDD  {PM}")
+
+def switch(name, a, b, gate, out):
+    out.append(f"XN{name:<6} {a:<5} {gate:<5} {b:<5} VSS  {NM}")
+
 
 o = []
 o.append("* ---------------------------------------------------------------------------")
@@ -27,11 +27,16 @@ o.append("* Every 80 kohm unit carries its own switch, so Ron scales R1 and R2 a
 o.append("* and cancels in the ratio. The strip length includes the model's end")
 o.append("* resistance (79.77 kohm measured at l = 617u, typ).")
 o.append("*")
-o.append("* Switch NMOS w 10u gives Ron near 290 ohm at 1.2 V (ss, 0 C, 3.0 V), under")
-o.append("* 0.4 % of a unit. The PMOS conducts little at 1.2 V and is kept so that")
-o.append("* charge injection at the CAL edges stays balanced.")
+o.append("* The switches are NMOS only. A PMOS here has its well at VDD, and its")
+o.append("* diffusions at SHP, SHN and REF conduct into VDD whenever VDD is absent.")
+o.append("* w 10u gives Ron near 290 ohm at 1.2 V (ss, 0 C, 3.0 V), under 0.4 % of")
+o.append("* a unit, and its mismatch (3.3 ohm sigma) moves the gain by 30 ppm.")
+o.append("*")
+o.append("* The two switches on each shunt-end node are driven by CAL and CALB, so")
+o.append("* the channel charge one releases at a CAL edge the other takes up, and")
+o.append("* the node is never left floating. They need no dummies.")
 o.append("")
-for leg, inn, far, lbl in (("P", "INP", "REF", "P"), ("N", "INN", "OUT", "N")):
+for leg, inn, far in (("P", "INP", "REF"), ("N", "INN", "OUT")):
     low = leg.lower()
     o.append("* " + "-" * 75)
     o.append(f"* {leg} leg")
@@ -47,14 +52,14 @@ for leg, inn, far, lbl in (("P", "INP", "REF", "P"), ("N", "INN", "OUT", "N")):
     else:
         o.append("* shunt-end switches, SHN in use and SHP in calibration")
     for k in range(1, 5):
-        tg(f"{leg}A{k}", f"s{low}{k}", normal, "CALB", "CAL", o)
+        switch(f"{leg}A{k}", f"s{low}{k}", normal, "CALB", o)
     for k in range(1, 5):
-        tg(f"{leg}B{k}", f"s{low}{k}", "SHP", "CAL", "CALB", o)
+        switch(f"{leg}B{k}", f"s{low}{k}", "SHP", "CAL", o)
     o.append("")
     o.append(f"* R2{low} switches, always on, together at the {inn} end")
     chain = [inn] + [f"{low}{k}" for k in range(1, 6)]
     for k in range(1, 6):
-        tg(f"{leg}C{k}", chain[k - 1], chain[k], "VDD", "VSS", o)
+        switch(f"{leg}C{k}", chain[k - 1], chain[k], "VDD", o)
     o.append("")
     o.append(f"* R2{low}, five units in series")
     nodes = [f"{low}{k}" for k in range(5, 10)] + [far]
@@ -63,7 +68,7 @@ for leg, inn, far, lbl in (("P", "INP", "REF", "P"), ("N", "INN", "OUT", "N")):
     o.append("")
 o.append("* wire loads, estimated")
 for leg in "pn":
-    o.append(f"C{leg}bus   " + " ".join([]) + f"{leg}5    VSS  4f")
+    o.append(f"C{leg}bus   {leg}5    VSS  4f")
 for leg in "pn":
     for k in range(1, 5):
         o.append(f"Cs{leg}{k}    s{leg}{k}   VSS  3f")

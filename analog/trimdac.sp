@@ -73,9 +73,4 @@ XSFA  IA   VSS  DF   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 XSSA  IA   SHB  DS   VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 XSSD  VSS  SHIFT DS  VDD  sg13_hv_pmos w=1u   l=0.45u ng=1
 
-* wire loads, estimated
-CW1   PBT  VSS  10f
-CW2   IA   VSS  5f
-CW3   IB   VSS  5f
-
 .ends trimdac

@@ -7,25 +7,15 @@ pyrsense calibration at power-up
 .include $ROOT/analog/core.sp
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
-
-* The logic answers 10 ns after an input changes. With the default 1 ns,
-* some mismatch runs stopped in ngspice just after a logic output changed.
-.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
-+ sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
+.include $ROOT/benches/ip_power_up.inc
 
 * supplies
 Vvdd    VDD   0     pwl(0 0 20u {vdd})
-Vvddl   VDDLS 0     {vlogic}
-Rvddl   VDDLS VDDL  1
 
 * reference, 1 kohm source
 Vref    REFS  0     0.5
 Rref    REFS  REF   1k
 Cref    REF   0     2p
-
-* clock, 250 kHz with 5 ns edges
-Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
-Rclk    CLKS  CLK   100
 
 * core rail and shunt
 * The drop is 50 mV from before VDD rises until DONE, so a calibration that
@@ -35,20 +25,12 @@ Rrail   RAIL  SHP   1
 Vdrop   SHP   SHNS  pwl(0 50m 72u 50m 74u 0 84u 0 86u 100m)
 Rshn    SHNS  SHN   1
 
-* IP and load
-Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
-Cload   OUT   0     5p
-
-* Trapezoidal integration at reltol 1e-3 keeps this record under a minute.
-* rshunt removed stops that ngspice reported at the thermal nodes of the
-* rppd resistors.
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
 + v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)
 
 .control
 set num_threads=1
-tran 200n 96u
+tran 200n 96u 0 50n
 
 * timing
 let vdd_final = v(vdd)[length(v(vdd)) - 1]

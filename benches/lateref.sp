@@ -7,27 +7,19 @@ pyrsense calibration on a slow ramp with a late reference
 .include $ROOT/analog/core.sp
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
-
-* The logic answers 10 ns after an input changes. With the default 1 ns,
-* some mismatch runs stopped in ngspice just after a logic output changed.
-.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
-+ sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
+.include $ROOT/benches/ip_power_up.inc
 
 * supplies, VDD to 3.0 V in 1 ms, then on to the corner supply
 * The trim is taken near 2.9 V and the offset read at the corner supply, so
 * the run also shows how far the trim moves with VDD.
 Vvdd    VDD   0     pwl(0 0 1m 3.0 1.01m {vdd})
-Vvddl   VDDLS 0     {vlogic}
-Rvddl   VDDLS VDDL  1
 
-* reference held at 0 V until VDD is 2.5 V, 1 kohm source
-Vref    REFS  0     pwl(0 0 833u 0 843u 0.5)
+* REF held at 0 V until VDD is 2.5 V, then an RC rise of 3 us through its
+* 1 kohm source, the slowest that settles to 2 mV within 16 us of 0.29 V
+Vref    REFS  0     pwl(0 0 833u 0 833.01u 0.5)
 Rref    REFS  REF   1k
-Cref    REF   0     2p
-
-* clock, 250 kHz with 5 ns edges
-Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
-Rclk    CLKS  CLK   100
+Cref    REF   0     {cref}
+.param cref=3n
 
 * core rail and shunt, 50 mV during calibration, then 0 mV with a 2 us edge
 Vrail   RAIL  0     1.2
@@ -35,17 +27,11 @@ Rrail   RAIL  SHP   1
 Vdrop   SHP   SHNS  pwl(0 50m 1.05m 50m 1.052m 0)
 Rshn    SHNS  SHN   1
 
-* IP and load
-Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
-Cload   OUT   0     5p
-
-* eased transient tolerance, as on the cal bench, for the run time
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE)
 
 .control
 set num_threads=1
-tran 500n 1.07m
+tran 500n 1.07m 0 50n
 
 * DONE must wait for the reference and for VDD above the SUPOK threshold
 meas tran t_done   when v(done)=0.6 rise=1

@@ -7,25 +7,15 @@ pyrsense power-up, shunt ramp and load step at typical
 .include $ROOT/analog/core.sp
 .include $ROOT/analog/frontend.sp
 .include $ROOT/analog/pyrsense.sp
-
-* The logic answers 10 ns after an input changes. With the default 1 ns,
-* some mismatch runs stopped in ngspice just after a logic output changed.
-.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
-+ sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
+.include $ROOT/benches/ip_power_up.inc
 
 * supplies
 Vvdd    VDD   0     pwl(0 0 20u {vdd})
-Vvddl   VDDLS 0     {vlogic}
-Rvddl   VDDLS VDDL  1
 
 * reference, 1 kohm source
 Vref    REFS  0     0.5
 Rref    REFS  REF   1k
 Cref    REF   0     2p
-
-* clock, 250 kHz with 5 ns edges
-Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
-Rclk    CLKS  CLK   100
 
 * core rail and shunt
 * After DONE the drop ramps from 0 to 100 mV in 100 us, then a load step
@@ -35,26 +25,22 @@ Rrail   RAIL  SHP   1
 Vdrop   SHP   SHNS  pwl(0 0 72u 0 172u 100m 180u 100m 181u 30m 195u 30m 196u 100m 210u 100m)
 Rshn    SHNS  SHN   1
 
-* IP and load
-Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
-Cload   OUT   0     5p
-
-* eased transient tolerance, as on the cal bench, for the run time
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 .save v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(VDD)
++ v(C0) v(C1) v(C2) v(C3) v(C4) v(C5)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 200n 210u
+tran 200n 210u 0 50n
 
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = t_done * 1e6
 echo "done_us = $&done_us"
 
 let err = v(out) - v(ref) - 20 * (v(shp) - v(shn))
-wrdata typ_out.txt v(out) v(vdd) v(done) err
+let code = (v(c0) gt 0.6) + 2 * (v(c1) gt 0.6) + 4 * (v(c2) gt 0.6) + 8 * (v(c3) gt 0.6) + 16 * (v(c4) gt 0.6) + 32 * (v(c5) gt 0.6)
+wrdata typ_out.txt v(out) v(vdd) v(done) err code
 
 * ramp, then 2 us or more after each load-step edge
 meas tran ramp_max  max err from=77u  to=172u

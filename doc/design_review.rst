@@ -130,3 +130,88 @@ are fixed in the circuit.
      - The cal bench holds the shunt at 50 mV from before VDD rises until
        after DONE, then steps it to 0 mV before offset_post_mv is taken.
      - cal bench (offset_after_cal)
+
+3 Findings on the first circuit
+===============================
+
+The first circuit was reviewed by rerunning its sign-off decks and by runs
+made for the review. The findings below keep the failing case, the
+severity given, the fix now in the circuit and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Four of the 75 whole-IP runs stopped with "timestep too small": cal
+       typ sample 8 during the bias start-up, lateref typ, and laterail typ
+       and slow_cold near VDD = 0.6 V. Over 100 samples of seed 9 at typical,
+       4 cal runs stopped.
+     - serious
+     - The set-reset latch of each comparator left its NAND stack midpoints
+       floating, and they were pumped to 7 V. It is now a weak cross-coupled
+       pair set and reset by NMOS pull-downs. The strobe inside each
+       comparator has a 5 ns time constant, so the reset switches no longer
+       drive the StrongARM 0.7 V below VSS. The whole-IP decks run Gear at
+       reltol 1e-3 with a 50 ns step limit, each setting measured on the
+       runs that still stopped (note on calibration run time).
+     - every whole-IP bench at every corner and sample in CI
+       (offset_after_cal, cal_done_time, late_reference_*, late_rail_*),
+       and `make cal100` over 100 samples of seed 9
+   * - V2
+     - The calibration runs give a step of about 0.45 mV per code in the
+       loop against 0.40 mV in the offset budget, so half a step is
+       0.23 mV.
+     - moderate
+     - The step in the loop is 2 Iunit / gm1 x 21/20. With ISS at 25 uA and
+       a 56-unit reference it is 0.390 mV to 0.407 mV.
+     - trimstep bench at every corner (trim_step, trim_range_low,
+       trim_range_high)
+   * - V3
+     - Rising slew was 5.52 V/us at slow_cold against 5 V/us, and the trim
+       reference's phase margin 64.7 degrees against 60, before the wiring
+       of the drawn core.
+     - moderate
+     - ISS 25 uA and I7 120 uA, because M6 keeps conducting on the rising
+       edge and ISS sets both edges. The trim reference's margin lies on
+       PBT, whose 8 pF of DAC gates dwarf the wiring.
+     - slew bench on the extracted core at every corner (slew_rise and the
+       core's own row), loop bench (trim_reference_phase_margin)
+   * - V4
+     - `make cal SEED=7` printed the whole measure list of the nominal run
+       and two samples.
+     - minor
+     - It prints the code, the offsets before and after trim and the DONE
+       time of sample 1 of the draw, and the README says which seed that is.
+     - `make cal SEED=7`
+   * - V5
+     - The startup bench's operating point needed help to converge.
+     - minor
+     - The kit's rppd has a thermal node with no conductance while
+       self-heating is off, so the matrix was singular there and gmin
+       stepping was needed. rshunt of 1e12 ohm on every node removes it,
+       and the operating point now converges at once.
+     - startup bench (bias_startup), whose log shows no gmin stepping
+   * - V6
+     - With the core rail up and VDD at 0 V, the PMOS halves of the
+       gain-network switches forward-biased SHP, SHN and REF into the VDD
+       well: 6.6 mA from the rail at VDD = 0 V.
+     - serious
+     - Every unit switch is one NMOS with its bulk at VSS.
+     - unpowered bench at every corner (unpowered_rail_current,
+       unpowered_reference_current)
+   * - V7
+     - REFOK tripped near half of REF, so on a slow REF the search ran with
+       a step 0.6 of its final size and ended at -0.70 mV.
+     - moderate
+     - REFOK trips at 0.27 V to 0.45 V over corners and samples, and the
+       logic holds the search for four clock edges after it. The datasheet
+       states how settled REF must be and when.
+     - refok bench over 20 samples at every corner
+       (reference_ok_threshold), lateref bench with a 3 us RC rise of REF
+       (late_reference_*), `make lateref-slow` for a 100 us rise

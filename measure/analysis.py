@@ -38,36 +38,6 @@ def crossings(t, y, level, edge):
 
 
 # ---------------------------------------------------------------------------
-# slope at a level
-# ---------------------------------------------------------------------------
-
-def slope_at_level(t, y, level, edge, after=None):
-    """Local slope dy/dt where y first crosses level on the given edge."""
-    t, y = _curve(t, y, "t", "y", least=3)
-    if edge not in ("rising", "falling"):
-        raise MeasureError(f"edge must be 'rising' or 'falling', not '{edge}'")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must increase strictly")
-
-    # crossing search
-    above = y >= level
-    if edge == "rising":
-        hits = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        hits = np.nonzero(above[:-1] & ~above[1:])[0]
-    if after is not None:
-        hits = hits[t[hits + 1] > after]
-    if len(hits) == 0:
-        raise MeasureError(f"no {edge} crossing of {level:g}")
-    i = hits[0]
-
-    # derivative interpolated to the crossing
-    fraction = (level - y[i]) / (y[i + 1] - y[i])
-    derivative = np.gradient(y, t)
-    return float(derivative[i] + fraction * (derivative[i + 1] - derivative[i]))
-
-
-# ---------------------------------------------------------------------------
 # settling time
 # ---------------------------------------------------------------------------
 

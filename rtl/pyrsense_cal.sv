@@ -27,24 +27,28 @@ module pyrsense_cal (
 
     localparam logic [5:0] MID_CODE = 6'b100000;
 
+    // two edges to resynchronise BIASOK and REFOK, two more of hold-off
+    localparam int RELEASE_EDGES = 4;
+
     state_t     state;
     logic [5:0] bit_mask;
-    logic [1:0] sync;
+    logic [RELEASE_EDGES-1:0] sync;
     logic       ready;
     logic       rst_n;
     logic       supply_ok;
 
     // reset release
-    // BIASOK and REFOK assert the reset at once, and its release passes two
-    // flops, so the first decision never sees a half-started bias.
+    // BIASOK and REFOK assert the reset at once. Its release passes a chain
+    // of flops, so the first decision never sees a half-started bias, and
+    // REF has the hold-off to settle after it first passes REFOK's trip.
     assign ready = biasok & refok;
 
     always_ff @(posedge clk or negedge ready) begin
-        if (!ready) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+        if (!ready) sync <= '0;
+        else        sync <= {sync[RELEASE_EDGES-2:0], 1'b1};
     end
 
-    assign rst_n     = sync[1];
+    assign rst_n     = sync[RELEASE_EDGES-1];
     assign supply_ok = supok & shpok;
 
     // search

@@ -12,8 +12,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.analysis import (crossings, half_gain_swing, local_gain, settling_time,
-                              slope_at_level, worst)
+from measure.analysis import crossings, half_gain_swing, local_gain, settling_time, worst
 from measure.readers import read_plot, read_raw, read_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -105,7 +104,8 @@ def test_raw_transient(name):
     assert len(t) == 33
     assert plot.scale is t
     # PWL source rises at 1 V/us
-    assert slope_at_level(t, source, 0.5, "rising") == pytest.approx(1e6, rel=1e-6)
+    low, high = crossings(t, source, 0.25, "rising")[0], crossings(t, source, 0.75, "rising")[0]
+    assert 0.5 / (high - low) == pytest.approx(1e6, rel=1e-6)
 
 
 def test_raw_ascii_and_binary_agree():
@@ -263,22 +263,6 @@ def triangle():
     t = np.linspace(0, 5e-6, 501)
     y = np.where(t <= 1e-6, 2e6 * t, 2.0 - 0.5e6 * (t - 1e-6))
     return t, y
-
-
-def test_slope_rising_and_falling():
-    t, y = triangle()
-    assert slope_at_level(t, y, 1.1, "rising") == pytest.approx(2e6, rel=1e-9)
-    assert slope_at_level(t, y, 1.1, "falling") == pytest.approx(-0.5e6, rel=1e-9)
-
-
-def test_slope_after_and_errors():
-    t, y = triangle()
-    with pytest.raises(MeasureError, match="no rising crossing"):
-        slope_at_level(t, y, 1.1, "rising", after=2e-6)
-    with pytest.raises(MeasureError, match="no falling crossing"):
-        slope_at_level(t, y, 2.5, "falling")
-    with pytest.raises(MeasureError, match="edge must be"):
-        slope_at_level(t, y, 1.1, "up")
 
 
 def test_crossings_interpolated():

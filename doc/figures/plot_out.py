@@ -32,7 +32,7 @@ def main():
 
     try:
         path = find_table(run_folder)
-        table = read_table(path, ["time", "v(out)", "v(vdd)", "v(done)", "err"])
+        table = read_table(path, ["time", "v(out)", "v(vdd)", "v(done)", "err", "code"])
     except MeasureError as error:
         print(f"plot_out: error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -40,13 +40,21 @@ def main():
     time_us = table["time"] * 1e6
 
     # supplies and output
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=80)
+    figure, (top, middle, bottom) = plt.subplots(
+        3, 1, sharex=True, figsize=(6.4, 6.0), dpi=80, gridspec_kw={"height_ratios": [3, 1.2, 2]})
     top.plot(time_us, table["v(vdd)"], label="VDD", color="0.6")
     top.plot(time_us, table["v(done)"], label="DONE", color="tab:green")
     top.plot(time_us, table["v(out)"], label="OUT", color="tab:blue")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize="small")
     top.grid(True, alpha=0.3)
+
+    # trim code
+    middle.step(time_us, table["code"], where="post", color="tab:purple")
+    middle.set_ylabel("code")
+    middle.set_ylim(-2, 65)
+    middle.set_yticks([0, 32, 63])
+    middle.grid(True, alpha=0.3)
 
     # error against 20 V/V about REF
     bottom.plot(time_us, table["err"] * 1e3, color="tab:red")
@@ -55,7 +63,7 @@ def main():
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
 
-    figure.suptitle(f"pyrsense typ bench, {os.path.relpath(path)}", fontsize="small")
+    figure.suptitle("pyrsense at typical: power-up, trim, shunt ramp and load step", fontsize="small")
     figure.tight_layout()
     figure.savefig(png)
     print(f"wrote {png}")

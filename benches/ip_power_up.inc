@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* ip_power_up.inc   logic, logic supply, clock and the IP with its load
+* ---------------------------------------------------------------------------
+
+* The logic answers 10 ns after an input changes. With the default 1 ns,
+* some mismatch runs stopped in ngspice just after a logic output changed.
+.model pyrsense_cal_logic d_cosim simulation="ivlng" delay=10n
++ sim_args=["$ROOT/build/rtl/pyrsense_cal.vvp"]
+
+* logic supply
+Vvddl   VDDLS 0     {vlogic}
+Rvddl   VDDLS VDDL  1
+
+* clock, 250 kHz with 5 ns edges
+Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
+Rclk    CLKS  CLK   100
+
+* Gear integration at reltol 1e-3 with the decks' 50 ns step limit. Trap at
+* reltol 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began to
+* regenerate, and Gear without the step limit stopped as the trim
+* reference started. See the note on calibration run time.
+.options method=gear reltol=1e-3 xtrtol=7
+
+* IP and load
+Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
+Cload   OUT   0     5p
