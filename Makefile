@@ -61,6 +61,11 @@ cal100: $(VVP) $(CORE_GDS)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 100 --seed 9 -j $(JOBS) --out build/make/cal100 > build/make/cal100.log; \
 	grep -E '^(cal typ mismatch|row offset_after_cal|row offset_before_cal|row cal_done_time)' build/make/cal100.log
+	@echo "sample runs stopped in ngspice: $$(grep -l 'Timestep too small' build/make/cal100/spec/cal/typ_sample_*/run.log | wc -l)"
+	@grep -l 'Timestep too small' build/make/cal100/spec/cal/typ_sample_*/run.log | xargs -r -n 1 dirname | xargs -r -n 1 basename
+	@echo "sample runs with offset_post_mv: $$(cat build/make/cal100/spec/cal/typ_sample_*/run.log | grep -c '^offset_post_mv =')"
+	@echo "offset_post_mv lowest and highest:"
+	@grep -h '^offset_post_mv =' build/make/cal100/spec/cal/typ_sample_*/run.log | awk '{print $$3}' | sort -g | sed -n '1p;$$p'
 
 # REF rising with a 100 us time constant on a 1 ms VDD ramp, outside the
 # restriction that the datasheet states

@@ -5,8 +5,10 @@
 .subckt lsdn VDD VSS VDDL A Y
 
 * input stage on VDDL, thick-oxide gates take A at full VDD
-XMN1    P    A    VSS  VSS   sg13_hv_nmos w=1u   l=0.45u ng=1
-XMP1    P    A    VDDL VDDL  sg13_hv_pmos w=2u   l=0.4u  ng=1
+* 1 um, not the shortest hv channel: BIASOK and REFOK rise slowly through
+* this threshold, and at 0.45 um ngspice lost convergence there
+XMN1    P    A    VSS  VSS   sg13_hv_nmos w=2u   l=1u    ng=1
+XMP1    P    A    VDDL VDDL  sg13_hv_pmos w=4u   l=1u    ng=1
 
 * A is held low through this keeper while its driver has no VDD, so Y
 * reads 0 before VDD rises. It is off whenever A is high, so it draws no

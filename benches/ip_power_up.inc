@@ -15,10 +15,9 @@ Rvddl   VDDLS VDDL  1
 Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
-* Gear integration at reltol 1e-3 with the decks' 50 ns step limit. Trap at
-* reltol 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began to
-* regenerate, and Gear without the step limit stopped as the trim
-* reference started. See the note on calibration run time.
+* Gear at reltol 1e-3 with the decks' 50 ns step limit. Trap at reltol
+* 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began to
+* regenerate. See the note on calibration run time.
 .options method=gear reltol=1e-3 xtrtol=7
 
 * IP and load

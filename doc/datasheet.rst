@@ -12,9 +12,10 @@ pyrsense datasheet
 pyrsense amplifies the drop across a package shunt in a 1.2 V core rail by
 20 V/V about a 0.5 V reference, on IHP SG13G2 thick-oxide devices. It
 trims its own input offset at power-up with a six-bit search clocked at
-250 kHz and raises DONE when the trim is set. Every figure below comes
-from the schematic, with the kit's junction areas and estimated wire
-loads. No block has been drawn yet.
+250 kHz and raises DONE when the trim is set. The core (op-amp and trim
+DAC) is drawn, and every figure below comes from its extracted netlist
+with the rest of the IP as schematic, with the kit's junction areas and
+estimated wire loads.
 
 2 Ports
 =======
@@ -40,12 +41,13 @@ The IP has the following ports.
    * - SHP, SHN
      - input
      - 1.2 V rail
-     - Kelvin sense at the supply and load sides of the shunt, may rise
-       after VDD
+     - Kelvin sense at the supply and load sides of the shunt, may be
+       present while VDD is absent and may rise after VDD
    * - REF
      - input
      - 0.5 V
-     - reference, may arrive late on a slow VDD ramp
+     - reference, may be present while VDD is absent and may arrive late
+       on a slow VDD ramp (section 3.3)
    * - OUT
      - output
      - 0.3 V to 2.7 V
@@ -71,11 +73,13 @@ The IP has the following ports.
 
 The calibration logic is held in reset, with every comparator latch in
 reset, until the bias reports BIASOK and the trim reference reports REFOK.
-REFOK needs REF above about 0.25 V, so a reference that arrives late
-holds the trim back. The release passes a two-flop synchroniser. The
-logic then waits for SUPOK and SHPOK, which compare VDD × 7/40 and SHP / 2
-with REF, so the search starts only with VDD above about 2.86 V and the
-core rail above about 1.0 V.
+REFOK needs the bias running and REF above its trip, 0.27 V to 0.45 V
+over corners and mismatch, so a reference that arrives late holds the
+trim back. The release passes a two-flop synchroniser and two more clock
+edges of hold-off, so the reset is released 12 us to 16 us after REFOK
+rises. The logic then waits for SUPOK and SHPOK, which compare
+VDD × 7/40 and SHP / 2 with REF, so the search starts only with VDD above
+about 2.86 V and the core rail above about 1.0 V.
 
 During the search CAL ties both input legs of the gain network to SHP, so
 a drop across the shunt does not enter the trim. The search unit adds
@@ -89,8 +93,9 @@ sequence is given in the following table.
 
    * - Clock edge
      - Action
-   * - 0 to 1
-     - BIASOK and REFOK pass the synchroniser, which releases the reset
+   * - 0 to 3
+     - BIASOK and REFOK pass the synchroniser and the hold-off, which
+       releases the reset
    * - 2 and later
      - SUPOK and SHPOK are sampled until both read 1
    * - next 6
@@ -106,6 +111,22 @@ After DONE the output comparator is held in reset with its preamplifier
 switched off, so no kickback reaches OUT. The supply and rail comparators keep running, and a drop of VDD or
 the core rail below its threshold clears DONE and starts the trim again
 from mid-code.
+
+3.3 Power sequencing and a late reference
+-----------------------------------------
+
+SHP, SHN and REF may be present while VDD is held at 0 V. Every switch
+that they reach is an NMOS with its bulk at VSS, so no junction conducts
+from them. With VDD held at 0 V through 10 ohm, the rail at 1.2 V with a
+50 mV drop and REF at 0.5 V, SHP and SHN draw @@ together and REF draws
+@@ (unpowered bench, every corner).
+
+The trim step and both thresholds scale with REF, so REF must be settled
+when the search starts. REF must be within 2 mV of its final value 16 us
+after it first exceeds 0.27 V, and settled before VDD reaches 2.85 V. An
+RC rise through the 1 kohm source meets this with up to 3 nF on REF, which
+the lateref bench uses. A slower reference is outside this restriction
+and is shown in section 6.
 
 4 Characteristics
 =================

@@ -5,57 +5,93 @@ Cause
 -----
 
 The first whole-IP calibration run took 11.5 minutes on one thread with
-gear integration at reltol 1e-4. XSPICE holds trtol at 1 while digital
+Gear integration at reltol 1e-4. XSPICE holds trtol at 1 while digital
 nodes are present, the roughly 420 transistors cost about 6 ms per Newton
-iteration, and the record ran for 140 us with a 200 ns step limit.
+iteration, and the record ran for 140 us with a 200 ns step limit. With
+eased tolerances a run took under a minute, but some runs then stopped
+with "timestep too small" at points that moved with each setting.
 
-With eased tolerances a run took under a minute, but runs then stopped
-with "timestep too small" at points that each setting moved about. Two of
-those points had causes in the circuit, which are fixed and described in
-their own notes (comparator latches balanced at low VDD, and comparator
-cascodes turning off with a large input). The rest came at steps where a
-logic output changed, at the bias start-up and at the shunt steps, and
-moved from sample to sample as the options changed.
-
-Fix
----
-
-The cal, typ, lateref and laterail benches run trapezoidal integration at
-reltol 1e-3 with xtrtol 7 and rshunt 1e12, the logic answers its inputs
-after 10 ns in d_cosim, the cal record ends at 96 us, and the shunt steps
-of the cal and lateref benches have 2 us edges. The settings below were
-each run on the cal bench over 20 mismatch samples at every corner, and
-the count is the number of the 60 sample runs that stopped.
+Each stop was rerun alone with every node saved, and the nodes that moved
+most in the last steps named the event. Four events were found.
 
 .. list-table::
    :header-rows: 1
-   :widths: 70 30
+   :widths: 30 70
+
+   * - Event
+     - Cause and fix
+   * - StrongARM reset, 26 ns after a falling clock edge
+     - The strobe fell 3.3 V in 1.5 ns and drove X1 and X2 0.7 V below VSS
+       through the gate charge of the reset switches. Each comparator now
+       filters its strobe (note on the strobe kick).
+   * - Set-reset latch after each decision
+     - The NAND stacks of the latch left their midpoints floating, and they
+       were pumped to 7 V. The latch is now a weak cross-coupled pair set
+       and reset by NMOS pull-downs (note on the latch midpoints).
+   * - BIASOK and REFOK trips, while VDD passes 2.9 V to 3.2 V
+     - DETB and RDB crawl through the threshold of the detectors' second
+       inverters. Every step after the last accepted point was rejected on
+       its truncation error, down to 6e-20 s: the run stopped at the same
+       instant (19.526 us on typ sample 9) under trap, Gear, reltol 1e-4
+       and itl4 100, and went on with trtol 50 or with first-order Gear.
+       With 1 um devices in place of 0.45 um in both second inverters, the
+       six runs that had stopped there finish, but another sample stops at
+       the BIASOK trip with the slower edge at the level shifter's input.
+   * - StrongARM regeneration on a 1 ms ramp
+     - lateref at typ stopped at 879.05 us, 48 ns after a falling clock
+       edge, while X2 of the rail comparator rose 0.8 V in 2 ns.
+
+Runs
+----
+
+Each setting below was run on the cal bench over the 20 mismatch samples
+of the CI draw at the three corners, with the drawn core extracted unless
+noted. The count is of the sample runs that stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
 
    * - Setting
      - Runs stopped
-   * - trap, reltol 1e-3, xtrtol 7, rshunt, logic delay 10 ns
-     - 1 (typ sample 8)
-   * - the same with xtrtol 5
-     - 2
-   * - the same with a 2 ns edge on the logic bridge
-     - 3
-   * - the same with a logic delay of 20 ns
-     - 8
-   * - the same with a logic delay of 250 ns
-     - 60
-   * - the same with reltol 5e-4
-     - 7
-   * - the same with the comparator latches skewed to power up with Q low
-     - 3
-   * - the same with STRB and STRBS made from CLK by cells outside the
-       logic
-     - 23
+     - Where
+   * - trap, reltol 1e-3, schematic core, before the latch and strobe fixes
+     - 1 of 60
+     - typ sample 8, 15.6 us
+   * - trap, reltol 1e-3, schematic core, after them
+     - 4 of 60
+     - 21.8 us to 67.0 us
+   * - Gear, reltol 1e-3, 50 ns step limit
+     - 2 of 60
+     - typ samples 3 and 11, REFOK trip
+   * - the same with 20 fF on RDB and REFOK
+     - 2 of 60
+     - typ samples 2 and 9, REFOK trip
+   * - the same as the third row with cshunt of 1 fF, stopped after 54 runs
+     - 6 of 54
+     - 13.9 us to 22.1 us, BIASOK and REFOK trips
+   * - Gear, reltol 1e-3, 50 ns step limit, 1 um detector inverters
+     - 1 of 60
+     - typ sample 6, 16.39 us, BIASOK trip
+   * - the same with trtol 50, stopped after 37 runs
+     - 22 of 37
+     - offset after trim up to 0.415 mV where it finished
 
-The first setting is used. The sample that still stops, and the stops of
-the lateref bench at typical and the laterail bench at typical and
-slow_cold during the VDD ramp, are listed among the open items of the
-sign-off with their causes. The failures cluster at events where many
-nodes switch at once: the bias start-up, the comparator strobes and the
-logic outputs. Reltol 1e-4 with gear, which the kit notes advise, also
-stopped once in a trial at a comparator strobe, and takes about ten times
-as long.
+The last setting with the 1 um inverters is the one used. Its three
+start-up benches at the three corners (laterail, typ and lateref) finish,
+and its one stopped cal run is listed among the open items of the
+sign-off.
+
+First-order Gear (maxord 1) without the step limit finished the three
+stopped runs that were tried with it (typ samples 3, 6 and 9 of three
+of the settings above), and on samples 1 and 3 it gave the same offset
+after trim as Gear at second order to within 0.1 uV. It took 390 s a run
+against 130 s with eight runs at once, which would put the cal bench
+alone at about 50 minutes of CI, so it is not used.
+
+Run time
+--------
+
+With eight runs at once on eight cores, a cal run takes 130 s at the
+median, a laterail run 190 s and a lateref run 13 minutes (the 1 ms
+ramp at a 50 ns step limit).

@@ -43,11 +43,11 @@ analog/.
 |---|---|---|
 | bias | analog/bias.sp | constant-gm PMOS bias with start-up, cascoded output, BIASOK |
 | dacref | analog/dacref.sp | forces REF across RX, gives PBT for the DAC and REFOK |
-| opamp | analog/opamp.sp | two-stage Miller op-amp, ISS 20 uA, I7 100 uA, Cc 2.3 pF |
+| opamp | analog/opamp.sp | two-stage Miller op-amp, ISS 25 uA, I7 120 uA, Cc 2.3 pF |
 | trimdac | analog/trimdac.sp | 32:16:8:4:2:1 PMOS cells, fixed unit and search unit |
-| core | analog/core.sp | opamp and trimdac |
-| gainnet | analog/gainnet.sp | R1 of four 80 kohm units, R2 of five, each with its switch (made by analog/gainnet.py) |
-| cmp | analog/cmp.sp | preamplifier with a tail switch, PMOS StrongARM and set-reset latch |
+| core | analog/core.sp | opamp and trimdac, the drawn block (layout/core.py) |
+| gainnet | analog/gainnet.sp | R1 of four 80 kohm units, R2 of five, each with its own NMOS switch (made by analog/gainnet.py) |
+| cmp | analog/cmp.sp | preamplifier with a tail switch, PMOS StrongARM with a filtered strobe, and a latch set and reset by NMOS pull-downs |
 | supdiv | analog/supdiv.sp | VDD × 7/40 and SHP / 2 dividers |
 | lsup, lsdn | analog/lsup.sp, analog/lsdn.sp | level shifters between VDDL and VDD |
 | frontend | analog/frontend.sp | bias, dacref, core and gainnet |
