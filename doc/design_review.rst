@@ -48,9 +48,8 @@ says so.
      - breaks offset_after_cal
      - The search unit is one full DAC unit, switched onto the side that makes
        the search see the residual plus half a step, and removed at DONE.
-     - cal bench at every corner over 20 samples (offset_after_cal), 59 of
-       the 60 sample runs. One typ sample stops in ngspice and is listed as
-       open. The model's residual histogram is not built yet.
+     - cal bench at every corner over 20 samples (offset_after_cal). The
+       model's residual histogram is not built yet.
    * - R4
      - Cc follows the MIM corner and the 5 pF load does not, so the slew
        ratio is 0.82 at cap wcs.
@@ -74,9 +73,7 @@ says so.
        with SUPOK and SHPOK and restarts if either drops.
      - thresholds bench (rail_threshold), laterail bench with the rail
        rising from 40 us to 80 us and a 50 mV drop arriving during the
-       search (late_rail_search_rail, late_rail_offset). The laterail runs
-       at typ and slow_cold stop in ngspice during the VDD ramp and are
-       listed as open, so only fast_hot covers the case so far.
+       search (late_rail_search_rail, late_rail_offset)
    * - R7
      - A 1 ms ramp trims near 2.85 V for use at 3.6 V, and DIBL of the tail
        moves ISS by 7.5 %, shifting a 6 mV sample by up to 0.45 mV.
@@ -84,8 +81,7 @@ says so.
      - The tail M5 and the bias output branch are cascoded.
      - lateref bench at every corner, which trims near 2.95 V on a 1 ms
        ramp and reads the offset at the corner supply, 3.6 V at fast_hot
-       (late_reference_offset). The typ run stops in ngspice and is listed
-       as open.
+       (late_reference_offset)
    * - R8
      - A one-unit replica switch cancels a fifth of the Ron error, so the gain
        reads 19.84 with Ron at 1 % of R1.
@@ -119,9 +115,7 @@ are fixed in the circuit.
        and the bias running. The logic is held in reset until BIASOK and
        REFOK are both high. The supply and rail comparators keep their own
        strobe after DONE, so a drop clears DONE and restarts the search.
-     - lateref bench (late_reference_done_supply, late_reference_offset),
-       met at slow_cold and fast_hot. The typ run stops in ngspice during
-       the bias start-up and is listed as open.
+     - lateref bench (late_reference_done_supply, late_reference_offset)
    * - C2
      - Every calibration bench held the shunt at 0 mV, so an N-leg switch
        left on SHN during calibration passed every row. In use a 5 mV drop
@@ -153,13 +147,15 @@ severity given, the fix now in the circuit and the run that covers it.
        and slow_cold near VDD = 0.6 V. Over 100 samples of seed 9 at typical,
        4 cal runs stopped.
      - serious
-     - The set-reset latch of each comparator left its NAND stack midpoints
-       floating, and they were pumped to 7 V. It is now a weak cross-coupled
-       pair set and reset by NMOS pull-downs. The strobe inside each
-       comparator has a 5 ns time constant, so the reset switches no longer
-       drive the StrongARM 0.7 V below VSS. The whole-IP decks run Gear at
-       reltol 1e-3 with a 50 ns step limit, each setting measured on the
-       runs that still stopped (note on calibration run time).
+     - Four events in the circuit were found (note on calibration run
+       time). The strobe inside each comparator has a 5 ns time constant,
+       so the reset switches no longer drive the StrongARM 0.7 V below VSS.
+       The set-reset latch, whose NAND midpoints were pumped to 7 V, is a
+       weak cross-coupled pair set and reset by NMOS pull-downs. The
+       inverters after the BIASOK and REFOK detectors and the inputs of the
+       level shifters that they drive use 1 um devices, because at 0.45 um
+       their slow edges stopped the runs whatever the integration method.
+       The whole-IP decks run Gear at reltol 1e-3 with a 50 ns step limit.
      - every whole-IP bench at every corner and sample in CI
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*),
        and `make cal100` over 100 samples of seed 9

@@ -98,18 +98,25 @@ and 56 s at the most.
 ## 3 Use
 
 The tools below must be on PATH: ngspice 45 with the IHP SG13G2 kit under
-PDK_ROOT, Icarus Verilog (iverilog, and ivlng for d_cosim), make, Python 3
-with numpy, matplotlib and pytest, and `signoff`.
+PDK_ROOT, Icarus Verilog (iverilog, and ivlng for d_cosim), KLayout with
+its Python module, make, Python 3 with numpy, matplotlib and pytest, and
+`signoff`.
+
+The make targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make rtl` | builds build/rtl/pyrsense_cal.vvp for d_cosim |
+| `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim and the core's GDS, build/layout/core.gds |
 | `make typ` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at typical, prints the figures and writes build/make/typ_out.png |
-| `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code and the offset before and after trim |
-| `make check` | the test command: pytest on the measures, then `signoff run` on every configuration in signoff/ |
+| `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code, the offsets before and after trim and the DONE time |
+| `make layout` | builds the core's GDS, counts LU.b and wide-metal spacing errors with layout/rules.py, then runs DRC, LVS, extraction and the core's slew row through `signoff run signoff/core.toml` |
+| `make cal100` | the cal bench at typical over 100 mismatch samples of seed 9, which CI does not use, with the count of runs that finish and the spread of the offset after trim |
+| `make lateref-slow` | the lateref bench with 100 nF on REF, a 100 us rise that lies outside the datasheet's restriction |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners (signoff/crossings/crossings.toml) |
+| `make check` | the test command: pytest, the rule counts on the core, then `signoff run` on every configuration in signoff/ |
 
 signoff's sim command draws at least two mismatch samples, so `make cal`
-prints the first two samples of the draw.
+runs two and prints the first. Its ngspice seed is SEED × 10000 + 1.
 
 ## 4 Sign-off
 
