@@ -11,6 +11,7 @@ CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP          := build/rtl/pyrsense_cal.vvp
 CORE_GDS     := build/layout/core.gds
 SEED         ?= 7
+CORNER       ?= typ
 JOBS         ?= 8
 
 # crossings of the specification's ranges, run outside CI
@@ -44,9 +45,9 @@ $(CORE_GDS): layout/core.py
 # runs while designing
 # ---------------------------------------------------------------------------
 
-# power-up, calibration, shunt ramp and load step at typical
+# power-up, calibration, shunt ramp and load step, at typical unless CORNER says
 typ: $(VVP) $(CORE_GDS)
-	$(SIGNOFF) sim $(CONFIG) typ --corner typ --samples 0 -j 1 --out build/make/typ
+	$(SIGNOFF) sim $(CONFIG) typ --corner $(CORNER) --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
 # calibration on sample 1 of the mismatch draw SEED (ngspice seed SEED * 10000 + 1)

@@ -118,8 +118,9 @@ from mid-code.
 SHP, SHN and REF may be present while VDD is held at 0 V. Every switch
 that they reach is an NMOS with its bulk at VSS, so no junction conducts
 from them. With VDD held at 0 V through 10 ohm, the rail at 1.2 V with a
-50 mV drop and REF at 0.5 V, SHP and SHN draw @@ together and REF draws
-@@ (unpowered bench, every corner).
+50 mV drop and REF at 0.5 V, SHP and SHN draw 0.92 uA to 1.10 uA together,
+and REF draws less than 1 nA (unpowered bench, every corner). The
+project's own rows allow 5 uA each.
 
 The trim step and both thresholds scale with REF, so REF must be settled
 when the search starts. REF must be within 2 mV of its final value 16 us
@@ -131,14 +132,15 @@ and is shown in section 6.
 4 Characteristics
 =================
 
-The characteristics of the schematic are given in the following table,
-with the limits of the specification. They come from the sign-off run that
-`.ci/run` made on a clean clone of commit b9d36d1. Rows that the run could
-not measure everywhere are open, and the README gives their status.
+The characteristics are given in the following table, with the limits of
+the specification. They come from the sign-off run that `.ci/run` made on
+a clean clone of commit 342e40a, with the core extracted from its layout.
+Rows that the run could not measure everywhere are open, and the README
+gives their status.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 22 26 18
 
    * - Parameter
      - Limit
@@ -146,62 +148,98 @@ not measure everywhere are open, and the README gives their status.
      - Corner
    * - Gain from 0.5 V to 2.5 V at OUT
      - 19.8 V/V to 20.2 V/V
-     - 19.959 V/V to 19.996 V/V
+     - 19.962 V/V to 19.998 V/V
      - all, 10 samples
    * - Error at 100 mV after calibration
      - at most 30 mV
-     - -1.58 mV
-     - fast_hot
+     - -1.22 mV
+     - fast_hot (typ open)
    * - Error on a 100 us ramp and after a load step
      - at most 30 mV
-     - 5.71 mV
-     - typ
+     - 5.24 mV at slow_cold outside CI
+     - typ open
    * - Offset after calibration
      - within ±0.5 mV
-     - -0.265 mV to 0.312 mV
-     - 59 of 60 sample runs
+     - -0.197 mV to 0.212 mV
+     - all, 20 samples
    * - DONE after VDD reaches 3.0 V
      - at most 50 us
-     - 37.0 us
+     - 45.0 us
      - slow_cold
    * - Output swing at VDD 3.0 V
      - 0.3 V to 2.7 V
-     - 0.262 V to 2.784 V
+     - 0.264 V to 2.786 V
      - fast_hot
    * - Slew rate as a follower, rise and fall
      - at least 5 V/us
-     - 5.52 V/us and 6.29 V/us
+     - 6.81 V/us and 7.58 V/us
      - slow_cold
    * - Settling of a 1 V step to 1 %
      - at most 2 us
-     - 1.13 us
+     - 0.92 us
      - slow_cold
    * - Phase margin, op-amp loop and trim reference
      - at least 60 degrees
-     - 73.5 and 64.7 degrees
+     - 71.5 and 65.7 degrees
      - fast_hot, slow_cold
    * - Bias start-up after the VDD ramp
      - at most 10 us
-     - 5.87 us
+     - 6.93 us
      - slow_cold
    * - SUPOK and SHPOK thresholds
      - 2.80 V to 2.95 V, 0.95 V to 1.05 V
-     - 2.864 V, 1.002 V
+     - 2.866 V, 1.002 V
      - all
+   * - Trim step in the loop, at the input
+     - 0.375 mV to 0.42 mV
+     - 0.390 mV to 0.407 mV
+     - all
+   * - REFOK trip
+     - below 0.5 V
+     - 0.267 V to 0.451 V
+     - all, 20 samples
    * - Supply current after DONE
      - at most 250 uA
-     - 155.9 uA
-     - typ
+     - 147.8 uA at slow_cold, 263.5 uA at fast_hot
+     - typ open
 
-5 Typical waveform
-==================
+5 Waveform
+==========
 
-The figure below shows OUT and its error on the typ bench: power-up with
-the shunt at 0 mV, calibration, a 100 us ramp from 0 mV to 100 mV and a
-load step to 30 mV and back. The error is not meaningful while CAL is
-high.
+The figure below shows OUT, DONE, the trim code and the error of OUT on
+the typ bench at slow_cold: power-up with the shunt at 0 mV, calibration, a 100 us ramp from 0 mV to 100 mV and a load step to 30 mV
+and back. The error is not meaningful while CAL is high. During the
+search the code passes 48, 40, 36, 34 and 33, one decision a clock edge,
+and ends on 32. DONE rises 45 us after VDD reaches 3.0 V.
 
 .. image:: figures/typ_out.png
 
-The plot was made by doc/figures/plot_out.py from `make typ` at commit
-cc67c3c, whose typ bench gives the same 5.71 mV as the sign-off run.
+The plot was made by doc/figures/plot_out.py from the typ bench at
+slow_cold on the circuit of commit 8613456 (the run of
+`make typ CORNER=slow_cold`). The same bench at typical stops in ngspice
+at the REFOK trip, which the README lists as open.
+
+6 A reference outside the restriction
+=====================================
+
+With 100 nF on REF its 1 kohm source gives a 100 us rise, far slower than
+section 3.3 allows. `make lateref-slow` runs the lateref bench so at the
+three corners, outside CI. At typ and slow_cold DONE rose at VDD 2.955 V
+and 2.907 V, and the offset at the corner supply was 0.059 mV. At
+fast_hot REF passes REFOK's trip about 200 us after its release, and DONE
+had not risen when the record ended at 1.07 ms.
+
+7 Layout
+========
+
+The core holds the op-amp and the trim DAC in 360.6 um by 124.5 um. M1 and
+M2 sit in a common-centroid quad with dummies, M3 and M4 are
+interdigitated, and the 65 DAC units (63 binary, the fixed unit and the
+search unit) fill an array of 3 by 22 around a dummy at its centre, with
+dummy rows above and below. Cc is one MIM plate, and Rz and RG are rppd.
+Every N+ area outside
+a well lies within 20 um of a substrate tie. The figure below was made by
+doc/figures/plot_layout.py from the GDS that layout/core.py builds.
+
+.. image:: figures/core_layout.png
+

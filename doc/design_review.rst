@@ -158,14 +158,18 @@ severity given, the fix now in the circuit and the run that covers it.
        The whole-IP decks run Gear at reltol 1e-3 with a 50 ns step limit.
      - every whole-IP bench at every corner and sample in CI
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*),
-       and `make cal100` over 100 samples of seed 9
+       and `make cal100` over 100 samples of seed 9. Open: the cal and typ
+       runs at typical without mismatch still stop at the REFOK trip, so
+       supply_current, function_typ and function_corners are pending, and
+       some cal100 runs stop (README, runs outside CI).
    * - V2
      - The calibration runs give a step of about 0.45 mV per code in the
        loop against 0.40 mV in the offset budget, so half a step is
        0.23 mV.
      - moderate
-     - The step in the loop is 2 Iunit / gm1 x 21/20. With ISS at 25 uA and
-       a 56-unit reference it is 0.390 mV to 0.407 mV.
+     - The step in the loop is 2 Iunit / gm1 x 21/20, and the block figure
+       had been read low. With ISS at 25 uA and a 56-unit reference it is
+       0.390 mV to 0.407 mV (note on the trim step in the loop).
      - trimstep bench at every corner (trim_step, trim_range_low,
        trim_range_high)
    * - V3
@@ -175,7 +179,9 @@ severity given, the fix now in the circuit and the run that covers it.
      - moderate
      - ISS 25 uA and I7 120 uA, because M6 keeps conducting on the rising
        edge and ISS sets both edges. The trim reference's margin lies on
-       PBT, whose 8 pF of DAC gates dwarf the wiring.
+       PBT, whose 8 pF of DAC gates dwarf the wiring. With the core
+       extracted, the rising slew is 6.81 V/us and the trim reference's
+       margin 65.7 degrees at slow_cold.
      - slew bench on the extracted core at every corner (slew_rise and the
        core's own row), loop bench (trim_reference_phase_margin)
    * - V4
@@ -210,4 +216,5 @@ severity given, the fix now in the circuit and the run that covers it.
        states how settled REF must be and when.
      - refok bench over 20 samples at every corner
        (reference_ok_threshold), lateref bench with a 3 us RC rise of REF
-       (late_reference_*), `make lateref-slow` for a 100 us rise
+       (late_reference_*), `make lateref-slow` for a 100 us rise (README,
+       runs outside CI)

@@ -63,7 +63,8 @@ def main():
     bottom.set_xlabel("time (us)")
     bottom.grid(True, alpha=0.3)
 
-    figure.suptitle("pyrsense at typical: power-up, trim, shunt ramp and load step", fontsize="small")
+    corner = os.path.basename(os.path.dirname(path))
+    figure.suptitle(f"pyrsense at {corner}: power-up, trim, shunt ramp and load step", fontsize="small")
     figure.tight_layout()
     figure.savefig(png)
     print(f"wrote {png}")

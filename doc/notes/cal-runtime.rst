@@ -76,18 +76,32 @@ noted. The count is of the sample runs that stopped.
    * - the same with trtol 50, stopped after 37 runs
      - 22 of 37
      - offset after trim up to 0.415 mV where it finished
+   * - Gear, reltol 1e-3, 50 ns step limit, 1 um detector inverters and
+       level-shifter inputs
+     - 0 of 60
+     - the runs without mismatch at typ (cal and typ benches) stop at
+       19.40 us, REFOK trip
 
-The last setting with the 1 um inverters is the one used. Its three
-start-up benches at the three corners (laterail, typ and lateref) finish,
-and its one stopped cal run is listed among the open items of the
-sign-off.
+The last setting is the one used. Its laterail runs finish at every
+corner, and its lateref runs are judged in CI. The nominal cal and typ runs at typical still stop at the REFOK
+trip, so the three rows that they feed are open in the sign-off. Over 100
+samples of seed 9 (`make cal100`), runs stopped at the REFOK trip
+(19.32 us) and at 4.75 us, where the weak output latches of the
+comparators settle with VDD near 0.78 V and QLB crawls through the
+threshold of the 0.4 um output inverter. Each change moved the stops
+from sample to sample. Every stop comes where a slowly moving node passes
+through a stage of high gain (the two detector trips and the latches'
+power-up), and no tolerance or capacitance that was tried removed them.
 
-First-order Gear (maxord 1) without the step limit finished the three
-stopped runs that were tried with it (typ samples 3, 6 and 9 of three
-of the settings above), and on samples 1 and 3 it gave the same offset
-after trim as Gear at second order to within 0.1 uV. It took 390 s a run
-against 130 s with eight runs at once, which would put the cal bench
-alone at about 50 minutes of CI, so it is not used.
+First-order Gear (maxord 1) finished each of the five stopped runs that
+were tried with it: typ samples 3, 6 and 9 of earlier settings without
+the step limit, and with it the nominal typ run and sample 26 of seed 9
+of the setting used. On samples 1 and 3 it gave the same offset after trim
+as second-order Gear to within 0.1 uV. It took 390 s a run without the
+step limit against 130 s with eight runs at once, and about twice as long
+as second-order Gear with it. It is the next step, together with the
+lengthening of the comparators' output inverters, and was not adopted
+here because its CI time was not yet measured.
 
 Run time
 --------

@@ -57,43 +57,97 @@ analog/.
 ## 2 Results
 
 The table below gives the worst figure of each row over the corners and
-mismatch samples, from the schematic with junction areas and estimated
-wire loads. Every figure comes from the `signoff run signoff/pyrsense.toml`
-that `.ci/run` made on a clean clone of commit b9d36d1 (590 s wall time on
-eight cores). Rows marked open are listed in signoff/pending.
+mismatch samples, with the core extracted from its layout and the rest of
+the IP as schematic with junction areas and estimated wire loads. Every
+figure comes from the `signoff run signoff/pyrsense.toml` that `.ci/run`
+made on a clean clone of commit 342e40a (42 minutes of wall time on
+eight cores, which were shared with the runs outside CI below). Rows
+marked open are listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| offset after calibration | ±0.5 mV | -0.265 mV to 0.312 mV (59 of 60 runs) | slow_cold, typ | open, one typ sample stops in ngspice |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.0 us (59 of 60 runs) | slow_cold | open, same sample |
-| offset before trim (stretch) | ±12 mV | -1.33 mV to 1.80 mV (59 of 60 runs) | fast_hot | printed |
-| rising slew, follower | ≥ 5 V/us | 5.52 V/us | slow_cold | met |
-| falling slew, follower | ≥ 5 V/us | 6.29 V/us | slow_cold | met |
-| fall over rise slew | 0.8 to 1.25 | 1.14 | slow_cold | met |
-| settling, 1 V step to 1 % | ≤ 2 us | 1.13 us | slow_cold | met |
-| phase margin, op-amp loop | ≥ 60 deg | 73.5 deg | fast_hot | met |
-| phase margin, trim reference | ≥ 60 deg | 64.7 deg | slow_cold | met |
-| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 5.87 us | slow_cold, 1 us ramp | met |
-| swing low, VDD 3.0 V | ≤ 0.3 V | 0.262 V | fast_hot | met |
-| swing high, VDD 3.0 V | ≥ 2.7 V | 2.784 V | fast_hot | met |
-| gain, least | ≥ 19.8 V/V | 19.959 V/V | fast_hot sample 4 | met |
-| gain, greatest | ≤ 20.2 V/V | 19.996 V/V | slow_cold sample 8 | met |
-| supply current after DONE | ≤ 250 uA | 155.9 uA | typ | met |
-| offset drift (stretch) | ±5 uV/C | 1.68 uV/C | typ sample 10 | met |
-| function at typical (ramp and load step) | ≤ 30 mV | 5.71 mV | typ | met |
-| error at 100 mV after calibration | ≤ 30 mV | -1.58 mV | fast_hot | met |
-| supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.864 V | all | met |
-| rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | all | met |
-| VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V (2 of 3 corners) | slow_cold, fast_hot | open, typ run stops in ngspice |
-| offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.047 mV (2 of 3 corners) | slow_cold | open, typ run stops in ngspice |
-| SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V (1 of 3 corners) | fast_hot | open, typ and slow_cold runs stop in ngspice |
-| offset, late rail and drop during search | ±0.5 mV | 0.044 mV (1 of 3 corners) | fast_hot | open, typ and slow_cold runs stop in ngspice |
+| offset after calibration | ±0.5 mV | -0.197 mV to 0.212 mV | fast_hot samples 9 and 11 | met, 60 of 60 sample runs |
+| offset before trim (stretch) | ±12 mV | -1.64 mV to 1.27 mV | sample runs | stretch row, from the run logs |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 15 | met, 60 of 60 sample runs |
+| rising slew, follower | ≥ 5 V/us | 6.81 V/us | slow_cold | met |
+| falling slew, follower | ≥ 5 V/us | 7.58 V/us | slow_cold | met |
+| fall over rise slew | 0.8 to 1.25 | 1.09 to 1.12 | typ | met |
+| settling, 1 V step to 1 % | ≤ 2 us | 0.92 us | slow_cold | met |
+| phase margin, op-amp loop | ≥ 60 deg | 71.5 deg | fast_hot | met |
+| phase margin, trim reference | ≥ 60 deg | 65.7 deg | slow_cold | met |
+| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.93 us | slow_cold, 1 us ramp | met |
+| swing low, VDD 3.0 V | ≤ 0.3 V | 0.264 V | fast_hot | met |
+| swing high, VDD 3.0 V | ≥ 2.7 V | 2.786 V | fast_hot | met |
+| gain, least | ≥ 19.8 V/V | 19.962 V/V | fast_hot sample 4 | met |
+| gain, greatest | ≤ 20.2 V/V | 19.998 V/V | slow_cold sample 9 | met |
+| supply current after DONE | ≤ 250 uA | none (typ run stopped) | typ | open |
+| function at typical (ramp and load step) | ≤ 30 mV | none (typ run stopped) | typ | open |
+| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV (2 of 3 corners) | fast_hot | open, typ run stopped |
+| supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.866 V | typ | met |
+| rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | slow_cold | met |
+| VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V | all | met |
+| offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.064 mV | fast_hot | met |
+| SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V | all | met |
+| offset, late rail and drop during search | ±0.5 mV | 0.064 mV | fast_hot | met |
+| trim step in the loop (own row) | 0.375 mV to 0.42 mV | 0.390 mV to 0.407 mV | fast_hot, slow_cold | met |
+| trim range from mid-code (own rows) | ≥ 12 mV each way | 12.08 mV (high side) | fast_hot | met, 0.7 % margin |
+| REFOK trip (own row) | 0.25 V to 0.48 V | 0.267 V to 0.451 V | slow_cold, fast_hot | met, 60 sample runs |
+| SHP and SHN current, VDD at 0 V (own row) | ±5 uA | 1.10 uA | fast_hot | met |
+| REF current, VDD at 0 V (own row) | ±5 uA | 0.0006 uA | fast_hot | met |
 | model, logic bench, reset test, flow | | | | open, not built yet |
 
-One calibration run at typical takes 36 s on one thread of an otherwise
-idle machine (ngspice on the deck that this run used). Under `.ci/run`,
-with eight runs at once, the 63 calibration runs took 41 s at the median
-and 56 s at the most.
+The rows that stay open come from one event: the cal and typ runs at typ
+without mismatch stop in ngspice at 19.40 us, as REFOK trips during the
+VDD ramp (note on calibration run time). All 60 mismatch samples of the
+cal bench finish.
+
+The drawn core (op-amp and trim DAC) is 360.6 um by 124.5 um
+(44,890 um²). `signoff run signoff/core.toml` in the same run passed DRC,
+LVS, extraction, the core's own slew row and its planted layout fault,
+and layout/rules.py counted no LU.b or wide-metal spacing errors. The
+layout is drawn by layout/core.py and shown in doc/figures/core_layout.png.
+
+### 2.1 Runs outside CI
+
+These runs were made once on the circuit of commit 8613456, outside CI,
+and are not judged by it.
+
+`make crossings` ran each block's shortest bench without mismatch at the
+five crossings in the following table, and every run finished. Every
+figure meets its limit except the supply current at ff 3.0 V 110 C, which
+the specification judges at typical only. Over the five crossings the
+settling time is at most 0.89 us, the swing 0.264 V to 2.786 V at 3.0 V,
+the gain 19.964 V/V to 19.990 V/V, the trim step 0.397 mV to 0.406 mV with
+at least 12.31 mV from mid-code to either end, REFOK's trip 0.298 V to
+0.423 V, SUPOK 2.866 V, SHPOK 1.002 V, and the current from SHP and SHN
+with VDD at 0 V at most 1.12 uA.
+
+| Figure | ss 3.0 V 110 C | ff 3.0 V 110 C | ff 3.0 V 0 C | tt, passives bcs | tt, passives wcs |
+|---|---|---|---|---|---|
+| bias start-up after a 1 us ramp (us) | 7.56 | 5.74 | 5.81 | 5.53 | 5.82 |
+| phase margin, op-amp loop (deg) | 75.3 | 71.8 | 72.2 | 72.1 | 75.4 |
+| phase margin, trim reference (deg) | 69.4 | 70.5 | 67.0 | 68.2 | 66.2 |
+| rising slew (V/us) | 9.81 | 14.27 | 9.98 | 11.35 | 7.45 |
+| falling slew (V/us) | 10.84 | 15.63 | 11.35 | 12.88 | 8.23 |
+| offset after calibration (mV) | 0.082 | 0.061 | 0.040 | 0.053 | 0.060 |
+| DONE after VDD reaches 3.0 V (us) | 45.0 | 41.0 | 41.0 | 42.8 | 42.8 |
+| error at 100 mV after calibration (mV) | -0.25 | -1.05 | -1.40 | -1.19 | -0.88 |
+| supply current after DONE (uA) | 203.6 | 256.2 | 185.9 | 208.7 | 161.0 |
+
+The supply current row of the specification is judged at typical only.
+At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.5 uA, above
+its 250 uA, because the bias current rises with temperature.
+
+@@CAL100
+
+`make lateref-slow` ran the lateref bench with 100 nF on REF, so REF rises
+with a 100 us time constant from VDD = 2.5 V, outside the datasheet's
+restriction. At typ and slow_cold DONE rose at VDD 2.955 V and 2.907 V,
+and the offset at the corner supply was 0.059 mV in both. At fast_hot
+DONE had not risen when the 1.07 ms record ended: REF passes REFOK's trip
+there (0.41 V to 0.45 V) about 200 us after its release, so the hold-off
+and the search could not finish within the record. The run gives no
+offset there, and the late_reference rows are not judged on it.
 
 ## 3 Use
 
@@ -107,7 +161,7 @@ The make targets are listed in the following table.
 | Command | What it does |
 |---|---|
 | `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim and the core's GDS, build/layout/core.gds |
-| `make typ` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at typical, prints the figures and writes build/make/typ_out.png |
+| `make typ CORNER=slow_cold` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at the corner (typical by default), prints the figures and writes build/make/typ_out.png. At typical the run stops in ngspice at the REFOK trip (section 2). |
 | `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code, the offsets before and after trim and the DONE time |
 | `make layout` | builds the core's GDS, counts LU.b and wide-metal spacing errors with layout/rules.py, then runs DRC, LVS, extraction and the core's slew row through `signoff run signoff/core.toml` |
 | `make cal100` | the cal bench at typical over 100 mismatch samples of seed 9, which CI does not use, with the count of runs that finish and the spread of the offset after trim |
