@@ -85,10 +85,10 @@ noted. The count is of the sample runs that stopped.
 The last setting is the one used. Its laterail runs finish at every
 corner, and its lateref runs are judged in CI. The nominal cal and typ runs at typical still stop at the REFOK
 trip, so the three rows that they feed are open in the sign-off. Over 100
-samples of seed 9 (`make cal100`), runs stopped at the REFOK trip
-(19.32 us) and at 4.75 us, where the weak output latches of the
-comparators settle with VDD near 0.78 V and QLB crawls through the
-threshold of the 0.4 um output inverter. Each change moved the stops
+samples of seed 9 (`make cal100`), four runs stopped: two at the REFOK
+trip (19.15 us and 19.32 us), and two at 4.75 us and 4.95 us, where the
+weak output latches of the comparators settle with VDD near 0.8 V and QLB
+crawls through the threshold of the 0.4 um output inverter. Each change moved the stops
 from sample to sample. Every stop comes where a slowly moving node passes
 through a stage of high gain (the two detector trips and the latches'
 power-up), and no tolerance or capacitance that was tried removed them.
@@ -106,6 +106,9 @@ here because its CI time was not yet measured.
 Run time
 --------
 
-With eight runs at once on eight cores, a cal run takes 130 s at the
-median, a laterail run 190 s and a lateref run 13 minutes (the 1 ms
-ramp at a 50 ns step limit).
+With eight runs at once on eight cores, a cal run took 130 s at the
+median in the batches above, a laterail run 190 s and a lateref run 13 to
+17 minutes (the 1 ms ramp at a 50 ns step limit). Four cal100 samples
+rerun by hand, four at once on an otherwise idle machine, took 185 s to
+192 s each, and one of them alone on one thread of the idle machine took
+146 s.

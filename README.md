@@ -96,14 +96,16 @@ marked open are listed in signoff/pending.
 | REF current, VDD at 0 V (own row) | ±5 uA | 0.0006 uA | fast_hot | met |
 | model, logic bench, reset test, flow | | | | open, not built yet |
 
-The rows that stay open come from one event: the cal and typ runs at typ
-without mismatch stop in ngspice at 19.40 us, as REFOK trips during the
+Apart from the model, the logic bench and the flow, which are not built
+yet, the rows that stay open come from one event: the cal and typ runs at
+typ without mismatch stop in ngspice at 19.40 us, as REFOK trips during the
 VDD ramp (note on calibration run time). All 60 mismatch samples of the
 cal bench finish.
 
 The drawn core (op-amp and trim DAC) is 360.6 um by 124.5 um
 (44,890 um²). `signoff run signoff/core.toml` in the same run passed DRC,
-LVS, extraction, the core's own slew row and its planted layout fault,
+LVS, extraction, the core's own slew row (6.81 V/us rising at slow_cold
+on the core alone) and its planted layout fault,
 and layout/rules.py counted no LU.b or wide-metal spacing errors. The
 layout is drawn by layout/core.py and shown in doc/figures/core_layout.png.
 
@@ -138,7 +140,16 @@ The supply current row of the specification is judged at typical only.
 At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.5 uA, above
 its 250 uA, because the bias current rises with temperature.
 
-@@CAL100
+`make cal100` ran the cal bench at typical over 100 mismatch samples of
+seed 9. 92 runs finished under make. Four runs stopped in ngspice: samples
+26 and 100 at 4.75 us and 4.95 us, as the comparators' weak output latches
+settle with VDD near 0.8 V, and samples 47 and 72 at 19.32 us and 19.15 us,
+at the REFOK trip. Four more (samples 46, 48, 49 and 50) were cut by
+signoff's 30-minute time-out while they ran at the lowest priority beside
+the CI run. They were rerun by hand from their run folders and finished,
+in 185 s to 192 s with four runs at once. Over the 96 runs that finished,
+the offset after trim is -0.229 mV to +0.240 mV (sigma 0.119 mV) and DONE
+comes 42.8 us after VDD reaches 3.0 V.
 
 `make lateref-slow` ran the lateref bench with 100 nF on REF, so REF rises
 with a 100 us time constant from VDD = 2.5 V, outside the datasheet's
