@@ -6,7 +6,8 @@
 
 * input stage on VDDL, thick-oxide gates take A at full VDD
 * 1 um, not the shortest hv channel: BIASOK and REFOK rise slowly through
-* this threshold, and at 0.45 um ngspice lost convergence there
+* this threshold, and at 0.45 um whole-IP runs stopped in ngspice there
+* more often (note on calibration run time)
 XMN1    P    A    VSS  VSS   sg13_hv_nmos w=2u   l=1u    ng=1
 XMP1    P    A    VDDL VDDL  sg13_hv_pmos w=4u   l=1u    ng=1
 

@@ -74,8 +74,8 @@ The IP has the following ports.
 The calibration logic is held in reset, with every comparator latch in
 reset, until the bias reports BIASOK and the trim reference reports REFOK.
 REFOK needs the bias running and REF above its trip, 0.27 V to 0.45 V
-over corners and mismatch, so a reference that arrives late holds the
-trim back. The release passes a two-flop synchroniser and two more clock
+over corners and mismatch in the sign-off run of section 4, so a
+reference that arrives late holds the trim back. The release passes a two-flop synchroniser and two more clock
 edges of hold-off, so the reset is released 12 us to 16 us after REFOK
 rises. The logic then waits for SUPOK and SHPOK, which compare
 VDD × 7/40 and SHP / 2 with REF, so the search starts only with VDD above
@@ -119,7 +119,8 @@ SHP, SHN and REF may be present while VDD is held at 0 V. Every switch
 that they reach is an NMOS with its bulk at VSS, so no junction conducts
 from them. With VDD held at 0 V through 10 ohm, the rail at 1.2 V with a
 50 mV drop and REF at 0.5 V, SHP and SHN draw 0.92 uA to 1.10 uA together,
-and REF draws less than 1 nA (unpowered bench, every corner). The
+and REF draws less than 1 nA (unpowered bench at every corner, in the
+sign-off run of section 4). The
 project's own rows allow 5 uA each.
 
 The trim step and both thresholds scale with REF, so REF must be settled
@@ -223,8 +224,8 @@ at the REFOK trip, which the README lists as open.
 =====================================
 
 With 100 nF on REF its 1 kohm source gives a 100 us rise, far slower than
-section 3.3 allows. `make lateref-slow` runs the lateref bench so at the
-three corners, outside CI. At typ and slow_cold DONE rose at VDD 2.955 V
+section 3.3 allows. `make lateref-slow` ran the lateref bench so at the
+three corners, outside CI, on the circuit of commit 8613456. At typ and slow_cold DONE rose at VDD 2.955 V
 and 2.907 V, and the offset at the corner supply was 0.059 mV. At
 fast_hot REF passes REFOK's trip about 200 us after its release, and DONE
 had not risen when the record ended at 1.07 ms.

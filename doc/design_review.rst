@@ -181,7 +181,7 @@ severity given, the fix now in the circuit and the run that covers it.
        edge and ISS sets both edges. The trim reference's margin lies on
        PBT, whose 8 pF of DAC gates dwarf the wiring. With the core
        extracted, the rising slew is 6.81 V/us and the trim reference's
-       margin 65.7 degrees at slow_cold.
+       margin 65.7 degrees at slow_cold (sign-off run of commit 342e40a).
      - slew bench on the extracted core at every corner (slew_rise and the
        core's own row), loop bench (trim_reference_phase_margin)
    * - V4
