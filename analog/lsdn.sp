@@ -5,16 +5,22 @@
 .subckt lsdn VDD VSS VDDL A Y
 
 * input stage on VDDL, thick-oxide gates take A at full VDD
-* 1 um, not the shortest hv channel: BIASOK and REFOK rise slowly through
-* this threshold, and at 0.45 um whole-IP runs stopped in ngspice there
-* more often (note on calibration run time)
+* 1 um, not the shortest hv channel: BIASOK and REFOK pass slowly through
+* this threshold, and the longer channel lowers the crowbar current from VDDL
 XMN1    P    A    VSS  VSS   sg13_hv_nmos w=2u   l=1u    ng=1
 XMP1    P    A    VDDL VDDL  sg13_hv_pmos w=4u   l=1u    ng=1
 
-* A is held low through this keeper while its driver has no VDD, so Y
-* reads 0 before VDD rises. It is off whenever A is high, so it draws no
-* static current, and it is long enough for any driver to overcome.
-XMK     A    P    VSS  VSS   sg13_hv_nmos w=0.3u l=8u    ng=1
+* A is pulled low while VDD is absent, so Y reads 0 before VDD rises.
+* OFF is high while VDD is below about 0.6 V and low once VDD is up; the
+* inverter sees VDD only at thick-oxide gates, so no junction reaches VDD
+* from VDDL. Long and narrow, so little crowbar current flows as VDD passes.
+XMOP    OFF  VDD  VDDL VDDL  sg13_hv_pmos w=0.3u l=4u    ng=1
+XMON    OFF  VDD  VSS  VSS   sg13_hv_nmos w=0.3u l=4u    ng=1
+* The pull-down takes its gate from OFF, not from P: a keeper gated by P
+* closed a regenerative loop whose fold stopped ngspice whenever A crossed
+* the threshold slowly (note on the level-shifter keeper). Long enough for
+* any driver to overcome; off while VDD is up, so it draws no current.
+XMK     A    OFF  VSS  VSS   sg13_hv_nmos w=0.3u l=8u    ng=1
 
 * output on VDDL
 XI      Y    P    VDDL VSS   sg13g2_inv_1

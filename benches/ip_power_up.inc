@@ -15,10 +15,14 @@ Rvddl   VDDLS VDDL  1
 Vclk    CLKS  0     pulse(0 {vlogic} 1u 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
-* Gear at reltol 1e-3 with the decks' 50 ns step limit. Trap at reltol
-* 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began to
-* regenerate. See the note on calibration run time.
-.options method=gear reltol=1e-3 xtrtol=7
+* First-order Gear at reltol 1e-3 with the decks' 50 ns step limit. Trap
+* at reltol 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began
+* to regenerate. Second-order Gear, after the level-shifter keeper was
+* removed, still stopped on 1 of 63 cal runs at the BIASOK edge, the first
+* step that met it after 50 ns steps; first order finished that run and
+* every other stopped run it was tried on, at about twice the run time.
+* See the notes on calibration run time and on the level-shifter keeper.
+.options method=gear maxord=1 reltol=1e-3 xtrtol=7
 
 * IP and load
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense
