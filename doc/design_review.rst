@@ -153,15 +153,21 @@ severity given, the fix now in the circuit and the run that covers it.
        The set-reset latch, whose NAND midpoints were pumped to 7 V, is a
        weak cross-coupled pair set and reset by NMOS pull-downs. The
        inverters after the BIASOK and REFOK detectors and the inputs of the
-       level shifters that they drive use 1 um devices, because at 0.45 um
-       their slow edges stopped the runs whatever the integration method.
-       The whole-IP decks run Gear at reltol 1e-3 with a 50 ns step limit.
+       level shifters that they drive use 1 um devices. The remaining
+       stops at the BIASOK and REFOK trips came from the keeper of each
+       level shifter: gated by the shifter's own input stage, it closed a
+       regenerative loop on a slow edge. Its pull-down is now gated by VDD being absent (note on the
+       level-shifter keeper). The whole-IP decks run first-order Gear at
+       reltol 1e-3 with a 50 ns step limit, because one run of the
+       validation batch still stopped at the BIASOK edge under second
+       order.
      - every whole-IP bench at every corner and sample in CI
-       (offset_after_cal, cal_done_time, late_reference_*, late_rail_*),
-       and `make cal100` over 100 samples of seed 9. Open: the cal and typ
-       runs at typical without mismatch still stop at the REFOK trip, so
-       supply_current, function_typ and function_corners are pending, and
-       some cal100 runs stop (README, runs outside CI).
+       (offset_after_cal, cal_done_time, late_reference_*, late_rail_*,
+       supply_current, function_typ, function_corners), and `make cal100`
+       over 100 samples of seed 9 (README, runs outside CI). Open outside
+       CI: 1 of the 97 cal100 runs that ended stopped in ngspice at the
+       comparators' power-up with VDD near 0.82 V (README, runs outside
+       CI); its cause is not found.
    * - V2
      - The calibration runs give a step of about 0.45 mV per code in the
        loop against 0.40 mV in the offset budget, so half a step is
@@ -181,7 +187,7 @@ severity given, the fix now in the circuit and the run that covers it.
        edge and ISS sets both edges. The trim reference's margin lies on
        PBT, whose 8 pF of DAC gates dwarf the wiring. With the core
        extracted, the rising slew is 6.81 V/us and the trim reference's
-       margin 65.7 degrees at slow_cold (sign-off run of commit 342e40a).
+       margin 65.7 degrees at slow_cold (sign-off run of commit d04e58f).
      - slew bench on the extracted core at every corner (slew_rise and the
        core's own row), loop bench (trim_reference_phase_margin)
    * - V4

@@ -37,6 +37,15 @@ most in the last steps named the event. Four events were found.
        With 1 um devices in place of 0.45 um in both second inverters, the
        six runs that had stopped there finish, but another sample stops at
        the BIASOK trip with the slower edge at the level shifter's input.
+       The cause was the keeper of each level shifter, gated by the
+       shifter's own input stage: a regenerative loop on a slow edge. The
+       pull-down is now gated by VDD being absent (note on the
+       level-shifter keeper).
+   * - Comparator latches powering up, VDD near 0.8 V
+     - QLB crawled through the threshold of the output inverter, whose
+       output drives a level shifter with the same keeper. The keeper is
+       gone, but cal100 sample 6 still stopped here under first-order
+       Gear (below); the cause is not found.
    * - StrongARM regeneration on a 1 ms ramp
      - lateref at typ stopped at 879.05 us, 48 ns after a falling clock
        edge, while X2 of the rail comparator rose 0.8 V in 2 ns.
@@ -82,33 +91,58 @@ noted. The count is of the sample runs that stopped.
      - the runs without mismatch at typ (cal and typ benches) stop at
        19.40 us, REFOK trip
 
-The last setting is the one used. Its laterail runs finish at every
-corner, and its lateref runs are judged in CI. The nominal cal and typ runs at typical still stop at the REFOK
-trip, so the three rows that they feed are open in the sign-off. Over 100
-samples of seed 9 (`make cal100`), four runs stopped: two at the REFOK
-trip (19.15 us and 19.32 us), and two at 4.75 us and 4.95 us, where the
-weak output latches of the comparators settle with VDD near 0.8 V and QLB
-crawls through the threshold of the 0.4 um output inverter. Each change moved the stops
-from sample to sample. Every stop comes where a slowly moving node passes
-through a stage of high gain (the two detector trips and the latches'
-power-up), and no tolerance or capacitance that was tried removed them.
+With the keeper of every level shifter replaced by a pull-down gated by
+VDD being absent (note on the level-shifter keeper), the validation batch
+of the cal, laterail and typ benches at the three corners, over CI's
+draw, finished every run but cal slow_cold sample 7, which stopped at
+18.82 us at the BIASOK edge under second-order Gear. Its lateref runs
+were stopped by hand before they ended, when the setting changed. Under
+first-order Gear (maxord 1), every stopped run that it was tried on went
+past its stop: sample 7 (run to 20 us), the nominal typ run with the
+former keeper (run to 25 us), and earlier typ samples 3, 6 and 9, the
+nominal typ run and cal100 sample 26, which finished. On cal typ samples
+1 to 6 of the batch, first order gave the same code and the same offset
+after trim as second order to within 0.05 uV.
 
-First-order Gear (maxord 1) finished each of the five stopped runs that
-were tried with it: typ samples 3, 6 and 9 of earlier settings without
-the step limit, and with it the nominal typ run and sample 26 of seed 9
-of the setting used. On samples 1 and 3 it gave the same offset after trim
-as second-order Gear to within 0.1 uV. It took 390 s a run without the
-step limit against 130 s with eight runs at once, and about twice as long
-as second-order Gear with it. It is the next step, together with the
-lengthening of the comparators' output inverters, and was not adopted
-here because its CI time was not yet measured.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Setting
+     - Runs stopped
+     - Where
+   * - Gear, reltol 1e-3, 50 ns step limit, level-shifter pull-down gated
+       by VDD absent
+     - 1 of 69 (cal, laterail and typ benches)
+     - cal slow_cold sample 7, 18.82 us, BIASOK edge
+   * - the same with first-order Gear (the setting used)
+     - 0 of 73
+     - the sign-off run of commit d04e58f: 63 cal, 3 laterail, 3
+       lateref, 3 unpowered and the typ run at typ
+
+Over the 100 samples of seed 9 (`make cal100` on commit d04e58f), cal100
+sample 6 stopped at 4.945 us under first-order Gear, as the rail
+comparator's weak latch resolved its power-up state with VDD at 0.82 V,
+55 ns before a rising clock edge. Rerun by hand with a 1 ns step limit to
+5.3 us, the same deck went through, and the latch took about 150 ns to
+resolve. Its cause is not found; the README gives the count of that run.
+
+The decks now run first-order Gear at reltol 1e-3 with the 50 ns step
+limit. It costs run time: cal typ samples 1 to 6 took 401 s to 416 s each
+against 152 s to 159 s under second order, with eight or nine runs at
+once on eight cores.
 
 Run time
 --------
 
-With eight runs at once on eight cores, a cal run took 130 s at the
-median in the batches above, a laterail run 190 s and a lateref run 13 to
-17 minutes (the 1 ms ramp at a 50 ns step limit). Four cal100 samples
-rerun by hand, four at once on an otherwise idle machine, took 185 s to
-192 s each, and one of them alone on one thread of the idle machine took
-146 s.
+Under second-order Gear, with eight runs at once on eight cores, a cal
+run took 130 s at the median, a laterail run 190 s and a lateref run 13
+to 17 minutes (the 1 ms ramp at a 50 ns step limit).
+
+Under first-order Gear, in the sign-off run that `.ci/run` made on a
+clean clone of commit d04e58f, with eight runs at once on eight cores, a
+cal run took 407 s at the median and 489 s at the most, a laterail run
+573 s to 647 s, the typ run 1140 s and a lateref run 39 to 42 minutes.
+The whole `.ci/run` took 102 minutes, against 42 minutes under second
+order; for its last 30 minutes the cores were also shared with runs
+outside CI.

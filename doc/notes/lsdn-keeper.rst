@@ -38,7 +38,8 @@ The stopped typ deck was rerun by hand, each run to 25 us:
 
 The detector outputs BIASOK and REFOK and the three comparator outputs
 all drive such a shifter, and every stop that the note on calibration run
-time records lies on one of these edges.
+time had recorded lay on one of these edges. The fix did not end the
+stops at the comparators' power-up (note on calibration run time).
 
 Fix
 ---

@@ -60,15 +60,16 @@ The table below gives the worst figure of each row over the corners and
 mismatch samples, with the core extracted from its layout and the rest of
 the IP as schematic with junction areas and estimated wire loads. Every
 figure comes from the `signoff run signoff/pyrsense.toml` that `.ci/run`
-made on a clean clone of commit 342e40a (42 minutes of wall time on
-eight cores, which were shared with the runs outside CI below). Rows
+made on a clean clone of commit d04e58f with an empty HOME (exit 0, 102
+minutes of wall time on eight cores; for its last 30 minutes the cores
+were shared with `make crossings`, `make cal100` and `make typ`). Rows
 marked open are listed in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | offset after calibration | ±0.5 mV | -0.197 mV to 0.212 mV | fast_hot samples 9 and 11 | met, 60 of 60 sample runs |
 | offset before trim (stretch) | ±12 mV | -1.64 mV to 1.27 mV | sample runs | stretch row, from the run logs |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 15 | met, 60 of 60 sample runs |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 1 | met, 60 of 60 sample runs |
 | rising slew, follower | ≥ 5 V/us | 6.81 V/us | slow_cold | met |
 | falling slew, follower | ≥ 5 V/us | 7.58 V/us | slow_cold | met |
 | fall over rise slew | 0.8 to 1.25 | 1.09 to 1.12 | typ | met |
@@ -80,15 +81,15 @@ marked open are listed in signoff/pending.
 | swing high, VDD 3.0 V | ≥ 2.7 V | 2.786 V | fast_hot | met |
 | gain, least | ≥ 19.8 V/V | 19.962 V/V | fast_hot sample 4 | met |
 | gain, greatest | ≤ 20.2 V/V | 19.998 V/V | slow_cold sample 9 | met |
-| supply current after DONE | ≤ 250 uA | none (typ run stopped) | typ | open |
-| function at typical (ramp and load step) | ≤ 30 mV | none (typ run stopped) | typ | open |
-| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV (2 of 3 corners) | fast_hot | open, typ run stopped |
+| supply current after DONE | ≤ 250 uA | 182.0 uA | typ | met |
+| function at typical (ramp and load step) | ≤ 30 mV | 4.69 mV | typ | met |
+| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV | fast_hot | met |
 | supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.866 V | typ | met |
 | rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | slow_cold | met |
 | VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V | all | met |
 | offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.064 mV | fast_hot | met |
 | SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V | all | met |
-| offset, late rail and drop during search | ±0.5 mV | 0.064 mV | fast_hot | met |
+| offset, late rail and drop during search | ±0.5 mV | 0.063 mV | fast_hot | met |
 | trim step in the loop (own row) | 0.375 mV to 0.42 mV | 0.390 mV to 0.407 mV | fast_hot, slow_cold | met |
 | trim range from mid-code (own rows) | ≥ 12 mV each way | 12.08 mV (high side) | fast_hot | met, 0.7 % margin |
 | REFOK trip (own row) | 0.25 V to 0.48 V | 0.267 V to 0.451 V | slow_cold, fast_hot | met, 60 sample runs |
@@ -96,11 +97,11 @@ marked open are listed in signoff/pending.
 | REF current, VDD at 0 V (own row) | ±5 uA | 0.0006 uA | fast_hot | met |
 | model, logic bench, reset test, flow | | | | open, not built yet |
 
-Apart from the model, the logic bench and the flow, which are not built
-yet, the rows that stay open come from one event: the cal and typ runs at
-typ without mismatch stop in ngspice at 19.40 us, as REFOK trips during the
-VDD ramp (note on calibration run time). All 60 mismatch samples of the
-cal bench finish.
+Only the model, the logic bench and the flow, which are not built yet,
+stay open. Every whole-IP run of the sign-off finished, all 63 cal runs
+among them, after the level shifters' keeper was replaced (note on the
+level-shifter keeper) and the whole-IP decks moved to first-order Gear
+(note on calibration run time).
 
 The drawn core (op-amp and trim DAC) is 360.6 um by 124.5 um
 (44,890 um²). `signoff run signoff/core.toml` in the same run passed DRC,
@@ -111,11 +112,14 @@ layout is drawn by layout/core.py and shown in doc/figures/core_layout.png.
 
 ### 2.1 Runs outside CI
 
-These runs were made once on the circuit of commit 8613456, outside CI,
-and are not judged by it.
+These runs were made outside CI and are not judged by it. `make
+crossings` and `make cal100` ran on commit d04e58f, the circuit and decks
+of the sign-off run above; `make lateref-slow` ran once on the earlier
+circuit of commit 8613456 and has not been rerun.
 
 `make crossings` ran each block's shortest bench without mismatch at the
-five crossings in the following table, and every run finished. Every
+five crossings in the following table, and every run finished, the five
+whole-IP cal runs among them. Every
 figure meets its limit except the supply current at ff 3.0 V 110 C, which
 the specification judges at typical only. Over the five crossings the
 settling time is at most 0.89 us, the swing 0.264 V to 2.786 V at 3.0 V,
@@ -134,22 +138,22 @@ with VDD at 0 V at most 1.12 uA.
 | offset after calibration (mV) | 0.082 | 0.061 | 0.040 | 0.053 | 0.060 |
 | DONE after VDD reaches 3.0 V (us) | 45.0 | 41.0 | 41.0 | 42.8 | 42.8 |
 | error at 100 mV after calibration (mV) | -0.25 | -1.05 | -1.40 | -1.19 | -0.88 |
-| supply current after DONE (uA) | 203.6 | 256.2 | 185.9 | 208.7 | 161.0 |
+| supply current after DONE (uA) | 203.7 | 256.2 | 185.9 | 208.8 | 161.0 |
 
 The supply current row of the specification is judged at typical only.
-At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.5 uA, above
+At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.6 uA, above
 its 250 uA, because the bias current rises with temperature.
 
 `make cal100` ran the cal bench at typical over 100 mismatch samples of
-seed 9. 92 runs finished under make. Four runs stopped in ngspice: samples
-26 and 100 at 4.75 us and 4.95 us, as the comparators' weak output latches
-settle with VDD near 0.8 V, and samples 47 and 72 at 19.32 us and 19.15 us,
-at the REFOK trip. Four more (samples 46, 48, 49 and 50) were cut by
-signoff's 30-minute time-out while they ran at the lowest priority beside
-the CI run. They were rerun by hand from their run folders and finished,
-in 185 s to 192 s with four runs at once. Over the 96 runs that finished,
-the offset after trim is -0.229 mV to +0.240 mV (sigma 0.119 mV) and DONE
-comes 42.8 us after VDD reaches 3.0 V.
+seed 9, eight runs at once on eight cores. When this was written 97 of the
+100 runs had ended and the make target had not; 96 finished and 1 stopped
+in ngspice (sample 6 at 4.945 us, as the rail comparator's weak latch
+resolved its power-up state with VDD near 0.82 V, 55 ns before a rising
+clock edge; the same deck went through with a 1 ns step limit, and the
+cause is not found). Over the 96 runs that finished, the offset after trim
+is -0.229 mV to +0.292 mV (sigma 0.122 mV) and DONE comes 42.8 us after
+VDD reaches 3.0 V. A run took 439 s at the median with eight at once, and
+at most 687 s while other runs shared the cores.
 
 `make lateref-slow` ran the lateref bench with 100 nF on REF, so REF rises
 with a 100 us time constant from VDD = 2.5 V, outside the datasheet's
@@ -172,7 +176,7 @@ The make targets are listed in the following table.
 | Command | What it does |
 |---|---|
 | `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim and the core's GDS, build/layout/core.gds |
-| `make typ CORNER=slow_cold` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at the corner (typical by default), prints the figures and writes build/make/typ_out.png. At typical the run stops in ngspice at the REFOK trip (section 2). |
+| `make typ CORNER=slow_cold` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at the corner (typical by default), prints the figures and writes build/make/typ_out.png |
 | `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code, the offsets before and after trim and the DONE time |
 | `make layout` | builds the core's GDS, counts LU.b and wide-metal spacing errors with layout/rules.py, then runs DRC, LVS, extraction and the core's slew row through `signoff run signoff/core.toml` |
 | `make cal100` | the cal bench at typical over 100 mismatch samples of seed 9, which CI does not use, with the count of runs that finish and the spread of the offset after trim |
