@@ -165,7 +165,7 @@ severity given, the fix now in the circuit and the run that covers it.
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*,
        supply_current, function_typ, function_corners), and `make cal100`
        over 100 samples of seed 9 (README, runs outside CI). Open outside
-       CI: 1 of the 97 cal100 runs that ended stopped in ngspice at the
+       CI: 1 of the 100 cal100 runs stopped in ngspice at the
        comparators' power-up with VDD near 0.82 V (README, runs outside
        CI); its cause is not found.
    * - V2

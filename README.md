@@ -145,15 +145,15 @@ At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.6 uA, above
 its 250 uA, because the bias current rises with temperature.
 
 `make cal100` ran the cal bench at typical over 100 mismatch samples of
-seed 9, eight runs at once on eight cores. When this was written 97 of the
-100 runs had ended and the make target had not; 96 finished and 1 stopped
-in ngspice (sample 6 at 4.945 us, as the rail comparator's weak latch
-resolved its power-up state with VDD near 0.82 V, 55 ns before a rising
-clock edge; the same deck went through with a 1 ns step limit, and the
-cause is not found). Over the 96 runs that finished, the offset after trim
-is -0.229 mV to +0.292 mV (sigma 0.122 mV) and DONE comes 42.8 us after
-VDD reaches 3.0 V. A run took 439 s at the median with eight at once, and
-at most 687 s while other runs shared the cores.
+seed 9, eight runs at once on eight cores. All 100 runs ended under make.
+99 finished and 1 stopped in ngspice (sample 6 at 4.945 us, as the rail
+comparator's weak latch resolved its power-up state with VDD near 0.82 V,
+55 ns before a rising clock edge; the same deck went through with a 1 ns
+step limit, and the cause is not found). Over the 99 runs that finished,
+the offset after trim is -0.229 mV to +0.292 mV (sigma 0.121 mV) and DONE
+comes 42.8 us after VDD reaches 3.0 V. A run took 439 s at the median with
+eight at once, and at most 687 s while other runs shared the cores. The
+make target took 98 minutes.
 
 `make lateref-slow` ran the lateref bench with 100 nF on REF, so REF rises
 with a 100 us time constant from VDD = 2.5 V, outside the datasheet's
