@@ -17,8 +17,8 @@ XMP1    P    A    VDDL VDDL  sg13_hv_pmos w=4u   l=1u    ng=1
 XMOP    OFF  VDD  VDDL VDDL  sg13_hv_pmos w=0.3u l=4u    ng=1
 XMON    OFF  VDD  VSS  VSS   sg13_hv_nmos w=0.3u l=4u    ng=1
 * The pull-down takes its gate from OFF, not from P: a keeper gated by P
-* closed a regenerative loop whose fold stopped ngspice whenever A crossed
-* the threshold slowly (note on the level-shifter keeper). Long enough for
+* closed a regenerative loop that stopped ngspice when A crossed the
+* threshold slowly (note on the level-shifter keeper). Long enough for
 * any driver to overcome; off while VDD is up, so it draws no current.
 XMK     A    OFF  VSS  VSS   sg13_hv_nmos w=0.3u l=8u    ng=1
 

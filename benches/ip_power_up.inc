@@ -18,10 +18,11 @@ Rclk    CLKS  CLK   100
 * First-order Gear at reltol 1e-3 with the decks' 50 ns step limit. Trap
 * at reltol 1e-3 stopped in 1 to 4 of 60 cal runs as the StrongARMs began
 * to regenerate. Second-order Gear, after the level-shifter keeper was
-* removed, still stopped on 1 of 63 cal runs at the BIASOK edge, the first
-* step that met it after 50 ns steps; first order finished that run and
-* every other stopped run it was tried on, at about twice the run time.
-* See the notes on calibration run time and on the level-shifter keeper.
+* removed, still stopped on 1 of 63 cal runs at the BIASOK edge; first
+* order went past that stop and every other one it was tried on, at 2.7
+* times the run time. Under first order, 1 of 100 cal100 runs still stops
+* at the comparators' power-up, cause not found. See the notes on
+* calibration run time and on the level-shifter keeper.
 .options method=gear maxord=1 reltol=1e-3 xtrtol=7
 
 * IP and load
