@@ -19,7 +19,7 @@ CROSS_CONFIG  := signoff/crossings/crossings.toml
 CROSS_CORNERS := ss_low_hot,ff_low_hot,ff_low_cold,tt_passive_bcs,tt_passive_wcs
 CROSS_BENCHES := startup loop slew settle swing gain trimstep refok thresholds unpowered cal
 
-.PHONY: all rtl gds typ cal cal100 lateref-slow crossings layout check clean
+.PHONY: all rtl gds typ cal cal100 lateref-slow crossings model logic flow layout check clean
 
 all: rtl gds
 
@@ -80,6 +80,30 @@ crossings: $(VVP) $(CORE_GDS)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/make/crossings > build/make/crossings.log; \
 	grep -E '^row' build/make/crossings.log
+
+# ---------------------------------------------------------------------------
+# model, logic and flow
+# ---------------------------------------------------------------------------
+
+# block runs, fit, statistics and settling check at CORNER, then the plots;
+# the offset plot takes the transistor samples of make cal100
+model: $(CORE_GDS)
+	mkdir -p build/make
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/make/model
+	@if [ -d build/make/cal100/spec/cal ]; then \
+	    $(PYTHON) doc/figures/plot_model.py build/make/model/spec/model/$(CORNER) build/make build/make/cal100; \
+	else \
+	    $(PYTHON) doc/figures/plot_model.py build/make/model/spec/model/$(CORNER) build/make; \
+	    echo "offset_trim.png not drawn: it needs the samples of make cal100"; \
+	fi
+
+# cocotb bench of pyrsense_cal around the model, in Icarus
+logic:
+	$(PYTHON) -m tb.run
+
+# OpenROAD flow of pyrsense_cal on sg13g2_stdcell, in build/flow
+flow:
+	sh flow/run.sh
 
 # ---------------------------------------------------------------------------
 # layout and sign-off

@@ -72,6 +72,9 @@ let pm_deg = 180 + ph_amp
 let ugf_mhz = ugf_amp / 1e6
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+meas ac loop_dc_db find ta_db at=10
+echo "loop_dc_db = $&loop_dc_db"
+write loop.raw ta_db ta_ph
 
 * trim reference loop
 alter Ibreak ac = 0

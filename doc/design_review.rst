@@ -48,8 +48,9 @@ says so.
      - breaks offset_after_cal
      - The search unit is one full DAC unit, switched onto the side that makes
        the search see the residual plus half a step, and removed at DONE.
-     - cal bench at every corner over 20 samples (offset_after_cal). The
-       model's residual histogram is not built yet.
+     - cal bench at every corner over 20 samples (offset_after_cal), and
+       the model bench's search over 10,000 draws at every corner
+       (model_cal_yield, datasheet section 6)
    * - R4
      - Cc follows the MIM corner and the 5 pF load does not, so the slew
        ratio is 0.82 at cap wcs.
@@ -224,3 +225,57 @@ severity given, the fix now in the circuit and the run that covers it.
        (reference_ok_threshold), lateref bench with a 3 us RC rise of REF
        (late_reference_*), `make lateref-slow` for a 100 us rise (README,
        runs outside CI)
+
+4 Findings on the model, logic and flow
+=======================================
+
+The model, the logic bench and the flow were built last. The findings
+below were met while building them, or were points of the plan that
+they measure. Each keeps its failing case, severity, fix and covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The plan has DONE nine edges after BIASOK, through a two-flop
+       synchroniser. The logic holds the reset for four edges after BIASOK
+       and REFOK (two to resynchronise, two of hold-off for REF), so DONE
+       comes on edge 11, 40 us to 44 us after the release.
+     - minor
+     - The datasheet gives the sequence by edge as the logic runs it. The
+       50 us from VDD at 3.0 V still holds.
+     - logic bench (logic_bench, exact DONE edge with the supply first and
+       last), cal bench at every corner (cal_done_time)
+   * - L2
+     - The model's first calibration statistics drew each DAC bit on its
+       own and gave up to 1.94 mV after trim, where the transistor samples
+       stay within 0.29 mV.
+     - moderate
+     - Offset, bit steps and shift are drawn jointly from 12 mismatch runs
+       of the trim deck (note on model draws of the trim DAC).
+     - model bench at every corner (model_cal_yield), datasheet section 6
+       against `make cal100`
+   * - L3
+     - The flow's clock tree left two dummy loads with floating outputs,
+       which broke Liberty's 1 fF minimum capacitance.
+     - minor
+     - The tree is built without dummy loads (note on clock-tree dummy
+       loads in the logic flow).
+     - flow bench (flow_setup_slack, flow_hold_slack, flow_violations)
+   * - L4
+     - The plan's CPU budget needs one cal run under 90 s on one thread, so
+       that CI stays under 30 minutes. With the extracted core and
+       first-order Gear a cal run takes about 400 s with eight at once, and
+       CI takes far longer than 30 minutes.
+     - moderate
+     - None yet. The longer runs are needed to finish every whole-IP run
+       (note on calibration run time), and CI's wall time is recorded in
+       the README.
+     - the wall time of each `.ci/run` (README, section 2)
+

@@ -131,7 +131,7 @@ def _read_plot(data, position, path):
 
 def _values_line(data, position, path, point, index):
     while True:
-        if position >= len(data):
+        if data.find(b"\n", position) < 0:
             raise MeasureError(f"{path}: truncated at point {point}, variable {index}")
         line, position = _header_line(data, position, path)
         if line.strip():

@@ -163,6 +163,20 @@ def test_raw_ascii_truncated(tmp_path):
         read_raw(path)
 
 
+@pytest.mark.parametrize("cut", ["two thirds", "last value"])
+def test_raw_ascii_cut_inside_line(tmp_path, cut):
+    # pytest names tmp_path after the test, so this test's name must not hold 'truncated'
+    text = (case("ramp_ascii.raw")).read_text()
+    if cut == "two thirds":
+        text = text[: len(text) * 2 // 3]
+    else:
+        text = text.rstrip("\n")[:-4]
+    path = tmp_path / "cut.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="truncated at point"):
+        read_raw(path)
+
+
 def test_raw_header_cut(tmp_path):
     text = (case("ramp_binary.raw")).read_bytes()
     path = tmp_path / "cut.raw"

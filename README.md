@@ -168,8 +168,9 @@ offset there, and the late_reference rows are not judged on it.
 
 The tools below must be on PATH: ngspice 45 with the IHP SG13G2 kit under
 PDK_ROOT, Icarus Verilog (iverilog, and ivlng for d_cosim), KLayout with
-its Python module, make, Python 3 with numpy, matplotlib and pytest, and
-`signoff`.
+its Python module, OpenROAD and Yosys with the OpenROAD flow scripts under
+FLOW_HOME, make, Python 3 with numpy, matplotlib, pytest and cocotb 2.1.0,
+and `signoff`.
 
 The make targets are listed in the following table.
 
@@ -178,6 +179,9 @@ The make targets are listed in the following table.
 | `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim and the core's GDS, build/layout/core.gds |
 | `make typ CORNER=slow_cold` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at the corner (typical by default), prints the figures and writes build/make/typ_out.png |
 | `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code, the offsets before and after trim and the DONE time |
+| `make model CORNER=slow_cold` | runs the model bench at the corner (typical by default): the block runs on the extracted core, the fit, 10,000 draws of the search, the linearity record and the settling check against the transistors, then draws build/make/linearity.png, settle_edge.png, loop_gain.png and, with the samples of `make cal100`, offset_trim.png |
+| `make logic` | the cocotb bench and reset test of pyrsense_cal in Icarus, around the model |
+| `make flow` | the OpenROAD flow of pyrsense_cal on sg13g2_stdcell in build/flow, with its slack at the slow and fast corners and its violation count |
 | `make layout` | builds the core's GDS, counts LU.b and wide-metal spacing errors with layout/rules.py, then runs DRC, LVS, extraction and the core's slew row through `signoff run signoff/core.toml` |
 | `make cal100` | the cal bench at typical over 100 mismatch samples of seed 9, which CI does not use, with the count of runs that finish and the spread of the offset after trim |
 | `make lateref-slow` | the lateref bench with 100 nF on REF, a 100 us rise that lies outside the datasheet's restriction |
