@@ -2,9 +2,9 @@
 .. datasheet.rst     pyrsense shunt-sense front end datasheet
 .. ---------------------------------------------------------------------------
 
-=================
+==================
 pyrsense datasheet
-=================
+==================
 
 1 Description
 =============
@@ -12,9 +12,22 @@ pyrsense datasheet
 pyrsense amplifies the drop across a package shunt in a 1.2 V core rail by
 20 V/V about a 0.5 V reference, on IHP SG13G2 thick-oxide devices. It
 trims its own input offset at power-up with a six-bit search clocked at
-250 kHz and raises DONE when the trim is set. The core (op-amp and trim
-DAC) is drawn, and every figure below comes from its extracted netlist
-with the rest of the IP as schematic, with the kit's junction areas and
+250 kHz and raises DONE when the trim is set.
+
+A two-stage Miller op-amp closes the loop through a difference network of
+matched rppd units, each with its own switch. During calibration the
+switches tie both input legs to SHP, so OUT rests at REF plus 21 times the
+op-amp's offset. A comparator compares OUT with REF on every clock, and
+the search steers a binary current DAC between the op-amp's first-stage
+loads. The DAC current is REF across an rppd resistor that matches the
+bias resistor, so the trim step at the input holds over process and
+temperature. The search runs with half a step added, so the residual is
+centred on zero.
+
+Each figure in this datasheet says whether it comes from the model, the
+schematic or the extracted core, and names the run that made it. In every
+transistor run the core (op-amp and trim DAC) is its extracted netlist and
+the rest of the IP is schematic with the kit's junction areas and
 estimated wire loads.
 
 2 Ports
@@ -73,19 +86,19 @@ The IP has the following ports.
 
 The calibration logic is held in reset, with every comparator latch in
 reset, until the bias reports BIASOK and the trim reference reports REFOK.
-REFOK needs the bias running and REF above its trip, 0.27 V to 0.45 V
-over corners and mismatch in the sign-off run of section 4, so a
-reference that arrives late holds the trim back. The release passes a two-flop synchroniser and two more clock
-edges of hold-off, so the reset is released 12 us to 16 us after REFOK
-rises. The logic then waits for SUPOK and SHPOK, which compare
-VDD × 7/40 and SHP / 2 with REF, so the search starts only with VDD above
-about 2.86 V and the core rail above about 1.0 V.
+REFOK needs the bias running and REF above its trip, so a reference that
+arrives late holds the trim back. The release passes a chain of four
+flops, two to resynchronise BIASOK and REFOK and two of hold-off, so the
+reset is released on the fourth rising clock edge after both are high.
+The logic then waits for SUPOK and SHPOK, which compare VDD × 7/40 and
+SHP / 2 with REF, so the search starts only with VDD above about 2.87 V
+and the core rail above about 1.0 V.
 
 During the search CAL ties both input legs of the gain network to SHP, so
-a drop across the shunt does not enter the trim. The search unit adds
-half a DAC step, and the six bits are decided from the MSB down on the
-rising clock edges after the comparator fires on the falling edge. The
-sequence is given in the following table.
+a drop across the shunt does not enter the trim. The six bits are decided
+from the MSB down on the rising clock edges after the comparator fires on
+the falling edge. The sequence is given in the following table, in rising
+clock edges after BIASOK and REFOK are both high.
 
 .. list-table::
    :header-rows: 1
@@ -93,158 +106,294 @@ sequence is given in the following table.
 
    * - Clock edge
      - Action
-   * - 0 to 3
-     - BIASOK and REFOK pass the synchroniser and the hold-off, which
-       releases the reset
-   * - 2 and later
-     - SUPOK and SHPOK are sampled until both read 1
+   * - 1 to 4
+     - BIASOK and REFOK pass the release chain, and the reset is released
+       after edge 4
+   * - 5 and later
+     - SUPOK and SHPOK are sampled, and the search starts on the first
+       edge on which both read 1
    * - next 6
      - the search unit is in and one bit is decided per edge
-   * - last
+   * - last of the 6
      - the search unit is removed, CAL falls, the output comparator stops
        and DONE rises
+
+DONE therefore rises on edge 11 when SUPOK and SHPOK are already high,
+and on the seventh edge after they rise when they come last. The logic
+bench checks both counts exactly (section 8).
 
 3.2 Normal operation
 --------------------
 
 After DONE the output comparator is held in reset with its preamplifier
-switched off, so no kickback reaches OUT. The supply and rail comparators keep running, and a drop of VDD or
-the core rail below its threshold clears DONE and starts the trim again
-from mid-code.
+switched off, so no kickback reaches OUT. The supply and rail comparators
+keep running, and a drop of VDD or the core rail below its threshold
+clears DONE, raises CAL and starts the trim again from mid-code.
 
 3.3 Power sequencing and a late reference
 -----------------------------------------
 
 SHP, SHN and REF may be present while VDD is held at 0 V. Every switch
 that they reach is an NMOS with its bulk at VSS, so no junction conducts
-from them. With VDD held at 0 V through 10 ohm, the rail at 1.2 V with a
-50 mV drop and REF at 0.5 V, SHP and SHN draw 0.92 uA to 1.10 uA together,
-and REF draws less than 1 nA (unpowered bench at every corner, in the
-sign-off run of section 4). The
-project's own rows allow 5 uA each.
+from them. The currents that they draw are given in section 4.
 
 The trim step and both thresholds scale with REF, so REF must be settled
 when the search starts. REF must be within 2 mV of its final value 16 us
 after it first exceeds 0.27 V, and settled before VDD reaches 2.85 V. An
 RC rise through the 1 kohm source meets this with up to 3 nF on REF, which
 the lateref bench uses. A slower reference is outside this restriction
-and is shown in section 6.
+and is shown in section 9.
 
-4 Characteristics
-=================
+4 Electrical characteristics
+============================
 
-The characteristics are given in the following table, with the limits of
-the specification. They come from the sign-off run that `.ci/run` made on
-a clean clone of commit d04e58f, with the core extracted from its layout.
-The README gives the status of each row.
+The electrical characteristics are given in the following table, with the
+limits of the specification and the project's own rows. Min and max are
+taken over the three corners and, for the rows with mismatch, over every
+sample. Typ is the value at the typical corner, or the median of its
+samples. The table was generated from the sign-off run that `.ci/run` made
+on a clean clone of commit dda66dd with an empty HOME, and every transistor
+figure in it comes from the extracted core with the rest of the IP as
+schematic. The model rows come from the model bench of the same run.
+
+The corners of the run are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 26 18
+   :widths: 20 15 15 15 20 15
 
-   * - Parameter
-     - Limit
-     - Worst
-     - Corner
-   * - Gain from 0.5 V to 2.5 V at OUT
-     - 19.8 V/V to 20.2 V/V
-     - 19.962 V/V to 19.998 V/V
-     - all, 10 samples
-   * - Error at 100 mV after calibration
-     - at most 30 mV
-     - -1.22 mV
-     - fast_hot
-   * - Error on a 100 us ramp and after a load step
-     - at most 30 mV
-     - 4.69 mV
+   * - Corner
+     - Process
+     - VDD
+     - Temp
+     - rppd and MIM
+     - VDDL
+   * - typ
+     - tt
+     - 3.3 V
+     - 27 C
      - typ
-   * - Offset after calibration
-     - within ±0.5 mV
-     - -0.197 mV to 0.212 mV
-     - all, 20 samples
-   * - DONE after VDD reaches 3.0 V
-     - at most 50 us
-     - 45.0 us
-     - slow_cold
-   * - Output swing at VDD 3.0 V
-     - 0.3 V to 2.7 V
-     - 0.264 V to 2.786 V
-     - fast_hot
-   * - Slew rate as a follower, rise and fall
-     - at least 5 V/us
-     - 6.81 V/us and 7.58 V/us
-     - slow_cold
-   * - Settling of a 1 V step to 1 %
-     - at most 2 us
-     - 0.92 us
-     - slow_cold
-   * - Phase margin, op-amp loop and trim reference
-     - at least 60 degrees
-     - 71.5 and 65.7 degrees
-     - fast_hot, slow_cold
-   * - Bias start-up after the VDD ramp
-     - at most 10 us
-     - 6.93 us
-     - slow_cold
-   * - SUPOK and SHPOK thresholds
-     - 2.80 V to 2.95 V, 0.95 V to 1.05 V
-     - 2.866 V, 1.002 V
-     - all
-   * - Trim step in the loop, at the input
-     - 0.375 mV to 0.42 mV
-     - 0.390 mV to 0.407 mV
-     - all
-   * - REFOK trip
-     - below 0.5 V
-     - 0.267 V to 0.451 V
-     - all, 20 samples
-   * - Supply current after DONE
-     - at most 250 uA
-     - 182.0 uA at typ (263.6 uA at fast_hot, judged at typ only)
-     - typ
+     - 1.2 V
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 0 C
+     - wcs
+     - 1.08 V
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 110 C
+     - bcs
+     - 1.32 V
 
-5 Waveform
-==========
+.. include:: characteristics.rst
+
+The supply current row is judged at typical only. At fast_hot the IP
+draws 263.6 uA, above 250 uA, because the bias current rises with
+temperature.
+
+5 Transfer and linearity
+========================
+
+The figure below shows OUT and its error from REF + 20 (SHP − SHN) over
+the shunt range in steps of 0.1 mV. It comes from the model, with the
+op-amp's gain along the output range taken from the swing bench on the
+extracted core and the network ratio from the gain network's block run,
+at typ (`make model` on commit dda66dd). The error is the finite loop
+gain's, -2.31 mV at 100 mV, with at most 0.051 mV from a straight
+line. Offset and the trim residual are left out of this figure.
+
+.. image:: figures/linearity.png
 
 The figure below shows OUT, DONE, the trim code and the error of OUT on
-the typ bench at typ: power-up with the shunt at 0 mV, calibration, a
-100 us ramp from 0 mV to 100 mV and a load step to 30 mV and back. The
-error is not meaningful while CAL is high. During the search the code
-passes 48, 40, 36, 34 and 33, one decision a clock edge, and ends on 32.
-At each decision the next trial bit rises at CODE 18 ps before the
-decided bit falls, which draws a one-point spike (56, 44, 38 and 35) in
-the code trace. DONE rises 42.8 us after VDD reaches 3.0 V, and the
-bench's error figure is 4.69 mV.
+the typ bench at typ, from the extracted core: power-up with the shunt at
+0 mV, calibration, a 100 us ramp from 0 mV to 100 mV and a load step to
+30 mV and back. The error is not meaningful while CAL is high. During the
+search the code passes 48, 40, 36, 34 and 33, one decision a clock edge,
+and ends on 32. At each decision the next trial bit rises at CODE 18 ps
+before the decided bit falls, which draws a one-point spike in the code
+trace. The plot was made by doc/figures/plot_out.py from the run of
+`make typ` at typ on commit d04e58f, outside CI. Its error figure,
+4.69 mV, equals that of the sign-off run of the same commit.
 
 .. image:: figures/typ_out.png
 
-The plot was made by doc/figures/plot_out.py from the run of `make typ`
-at typ on commit d04e58f, outside CI; the sign-off run of the same commit
-gave the same error figure, 4.69 mV.
+6 Calibration statistics
+========================
 
-6 A reference outside the restriction
+The model runs the six-bit search over 10,000 draws at each corner. The
+offset at mid-code, the six bit steps and the search unit's shift are
+drawn jointly from 12 mismatch runs of the trim deck on the extracted
+core, and the comparator's offset from 12 mismatch runs of its
+preamplifier about the transient threshold of the nominal comparator.
+Each decision adds noise of the rms that .noise gives at the comparator's
+input. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so this decision noise is an estimate from .noise of the
+loop and the preamplifier, not a simulation of the clocked search. The
+results are given in the following table, from the model bench of the
+sign-off run of commit dda66dd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model)
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Offset before trim, sigma
+     - 0.589 mV
+     - 0.600 mV
+     - 0.564 mV
+   * - Offset before trim, worst of 10,000
+     - 2.34 mV
+     - 2.34 mV
+     - 2.28 mV
+   * - Offset after trim, sigma
+     - 0.133 mV
+     - 0.134 mV
+     - 0.131 mV
+   * - Offset after trim, worst of 10,000
+     - 0.379 mV
+     - 0.404 mV
+     - 0.395 mV
+   * - Draws within ±0.5 mV after trim
+     - 100 %
+     - 100 %
+     - 100 %
+   * - Mean trim step at the input
+     - 0.400 mV
+     - 0.406 mV
+     - 0.390 mV
+   * - Comparator offset, nominal and sigma, at its input
+     - 0.014 mV, 0.81 mV
+     - 0.017 mV, 0.81 mV
+     - 0.013 mV, 0.81 mV
+   * - Decision noise at the comparator's input, rms (estimate from .noise)
+     - 0.83 mV
+     - 0.77 mV
+     - 0.97 mV
+
+The figure below compares the model's offsets before and after trim at
+typ (`make model` on commit dda66dd) with the 99 transistor samples of
+`make cal100` that finished (commit d04e58f, typ, seed 9).
+
+.. image:: figures/offset_trim.png
+
+The model's spread after trim at typ, 0.133 mV sigma, lies close to the
+0.121 mV of those transistor samples. Its spread before trim, 0.589 mV
+sigma, is narrower than the 0.989 mV of the same samples. The model draws
+that offset from 12 mismatch runs of the trim deck, and the cause of the
+difference has not been studied. The offset before trim moves the model's
+result after trim only through the trim range, which the 10,000 draws
+never reach.
+
+7 Dynamic behaviour
+===================
+
+The figure below shows a 1 V step of OUT on the settle bench at typ, from
+the extracted core, with the model's step overlaid. The model takes the
+op-amp's slew rates from the slew bench and its crossover and second pole
+from the loop bench, both on the extracted core, and is not fitted to
+this edge. The settling times to 1 % are compared in the following table,
+from the sign-off run of commit dda66dd, where the specification's row
+allows ±10 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Settling of a 1 V step to 1 %
+     - typ
+     - slow_cold
+     - fast_hot
+   * - Extracted core, settle bench
+     - 0.704 us
+     - 0.919 us
+     - 0.496 us
+   * - Model
+     - 0.683 us
+     - 0.914 us
+     - 0.490 us
+   * - Model against the transistors
+     - -2.9 %
+     - -0.5 %
+     - -1.2 %
+
+.. image:: figures/settle_edge.png
+
+The figure below shows the loop gain of the op-amp loop at typ, opened at
+OUT by Tian's method with the loop bench on the extracted core (`make
+model` on commit dda66dd). Its phase margin is given in section 4.
+
+.. image:: figures/loop_gain.png
+
+8 Calibration logic
+===================
+
+pyrsense_cal is synthesisable SystemVerilog on VDDL, simulated inside the
+whole-IP benches through d_cosim. Its own checks are given in the
+following table, from the sign-off run of commit dda66dd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Check
+     - Result
+     - Limit
+   * - Failed checks of the logic bench (Icarus)
+     - 0
+     - 0
+   * - Unknown or floating output bits after reset (Icarus)
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - 1499.39 ns
+     - at least 0
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - 0.124 ns (fast)
+     - at least 0
+   * - Routing DRC, antenna and unrouted nets after the flow
+     - 0
+     - 0
+
+The logic bench drives pyrsense_cal in Icarus around the model, which
+answers CMP from OUT against REF for a drawn offset. It checks the final
+code against the nearest code for 643 calibrations over the trim range
+with and without comparator offset and noise, the exact edge of DONE, the
+restart from mid-code when SUPOK or SHPOK drops during the search and
+after DONE, and the reset held by BIASOK and REFOK. The reset test counts
+every output bit that is unknown or floating after reset, with the other
+inputs floating or unknown.
+
+The OpenROAD flow places and routes the logic on sg13g2_stdcell in a
+110 um by 110 um die and times the routed block at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+
+9 A reference outside the restriction
 =====================================
 
 With 100 nF on REF its 1 kohm source gives a 100 us rise, far slower than
 section 3.3 allows. `make lateref-slow` ran the lateref bench so at the
 three corners, outside CI, on the circuit of commit 8613456, which still
-had the former level-shifter keeper and ran second-order Gear; it has not
-been rerun since. At typ and slow_cold DONE rose at VDD 2.955 V
-and 2.907 V, and the offset at the corner supply was 0.059 mV. At
-fast_hot REF passes REFOK's trip about 200 us after its release, and DONE
-had not risen when the record ended at 1.07 ms.
+had the former level-shifter keeper and ran second-order Gear. It has not
+been rerun since. At typ and slow_cold DONE rose at VDD 2.955 V and
+2.907 V, and the offset at the corner supply was 0.059 mV. At fast_hot
+REF passes REFOK's trip about 200 us after its release, and DONE had not
+risen when the record ended at 1.07 ms.
 
-7 Layout
-========
+10 Layout
+=========
 
 The core holds the op-amp and the trim DAC in 360.6 um by 124.5 um. M1 and
 M2 sit in a common-centroid quad with dummies, M3 and M4 are
 interdigitated, and the 65 DAC units (63 binary, the fixed unit and the
 search unit) fill an array of 3 by 22 around a dummy at its centre, with
 dummy rows above and below. Cc is one MIM plate, and Rz and RG are rppd.
-Every N+ area outside
-a well lies within 20 um of a substrate tie. The figure below was made by
-doc/figures/plot_layout.py from the GDS that layout/core.py builds.
+Every N+ area outside a well lies within 20 um of a substrate tie. The
+figure below was made by doc/figures/plot_layout.py from the GDS that
+layout/core.py builds.
 
 .. image:: figures/core_layout.png
-

@@ -159,6 +159,8 @@ def fit(runs):
         bit_steps_v=steps,
         shift_v=shift,
         cmp_offset_v=runs["comparator"]["threshold"],
+        # ngspice's devices are silent in a transient and it has no periodic
+        # noise analysis, so the decision noise is an estimate from .noise
         cmp_noise_v=float(np.hypot(runs["noise"]["out_noise"], runs["noise"]["preamp_noise"])),
         crossover_hz=crossover,
         pole2_hz=crossover / np.tan(np.pi / 2 - margin),

@@ -60,15 +60,16 @@ The table below gives the worst figure of each row over the corners and
 mismatch samples, with the core extracted from its layout and the rest of
 the IP as schematic with junction areas and estimated wire loads. Every
 figure comes from the `signoff run signoff/pyrsense.toml` that `.ci/run`
-made on a clean clone of commit d04e58f with an empty HOME (exit 0, 102
-minutes of wall time on eight cores; for its last 30 minutes the cores
-were shared with `make crossings`, `make cal100` and `make typ`). Rows
-marked open are listed in signoff/pending.
+made on a clean clone of commit dda66dd with an empty HOME (exit 0, 121
+minutes of wall time on eight cores, of which the specification's runs
+took 5785 s and the planted faults 1338 s). Both configurations ended
+SIGNOFF PASS, and signoff/pending is empty. The datasheet gives the least,
+typical and greatest value of every row from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| offset after calibration | ±0.5 mV | -0.197 mV to 0.212 mV | fast_hot samples 9 and 11 | met, 60 of 60 sample runs |
-| offset before trim (stretch) | ±12 mV | -1.64 mV to 1.27 mV | sample runs | stretch row, from the run logs |
+| offset after calibration | ±0.5 mV | -0.197 mV to 0.212 mV | fast_hot sample 11 | met, 60 of 60 sample runs |
+| offset before trim (stretch) | ±12 mV | -1.64 mV to 1.27 mV | sample runs | stretch row |
 | DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 1 | met, 60 of 60 sample runs |
 | rising slew, follower | ≥ 5 V/us | 6.81 V/us | slow_cold | met |
 | falling slew, follower | ≥ 5 V/us | 7.58 V/us | slow_cold | met |
@@ -81,9 +82,16 @@ marked open are listed in signoff/pending.
 | swing high, VDD 3.0 V | ≥ 2.7 V | 2.786 V | fast_hot | met |
 | gain, least | ≥ 19.8 V/V | 19.962 V/V | fast_hot sample 4 | met |
 | gain, greatest | ≤ 20.2 V/V | 19.998 V/V | slow_cold sample 9 | met |
-| supply current after DONE | ≤ 250 uA | 182.0 uA | typ | met |
+| supply current after DONE | ≤ 250 uA | 182.0 uA | typ | met (263.6 uA at fast_hot, a row judged at typ only) |
 | function at typical (ramp and load step) | ≤ 30 mV | 4.69 mV | typ | met |
-| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV | fast_hot | met |
+| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV to -0.70 mV | fast_hot, slow_cold | met |
+| model settling against the extracted core | ±10 % | -2.88 % to -0.48 % | typ, slow_cold | met |
+| logic bench, failed checks | 0 | 0 | Icarus | met |
+| logic reset test, unknown outputs | 0 | 0 | Icarus | met |
+| flow, worst setup slack, 5 % derate | ≥ 0 ns | 1499.39 ns | slow Liberty | met |
+| flow, worst hold slack, 5 % derate | ≥ 0 ns | 0.124 ns | fast Liberty | met |
+| flow, routing and antenna violations | 0 | 0 | | met |
+| model calibration yield (own row) | ≥ 99 % | 100 % | all | met |
 | supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.866 V | typ | met |
 | rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | slow_cold | met |
 | VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V | all | met |
@@ -95,27 +103,35 @@ marked open are listed in signoff/pending.
 | REFOK trip (own row) | 0.25 V to 0.48 V | 0.267 V to 0.451 V | slow_cold, fast_hot | met, 60 sample runs |
 | SHP and SHN current, VDD at 0 V (own row) | ±5 uA | 1.10 uA | fast_hot | met |
 | REF current, VDD at 0 V (own row) | ±5 uA | 0.0006 uA | fast_hot | met |
-| model, logic bench, reset test, flow | | | | open, not built yet |
 
-Only the model, the logic bench and the flow, which are not built yet,
-stay open. Every whole-IP run of the sign-off finished, all 63 cal runs
-among them, after the level shifters' keeper was replaced (note on the
-level-shifter keeper) and the whole-IP decks moved to first-order Gear
-(note on calibration run time).
+The model takes its parameters from block runs on the extracted core at
+each corner and draws the search 10,000 times a corner. Its offset after
+trim is at most 0.379 mV, 0.404 mV and 0.395 mV at typ, slow_cold and
+fast_hot, with every draw within 0.5 mV. The four planted faults were
+caught: the missing RX unit by the trim step (0.444 mV), the short load
+unit of the comparator's preamplifier by the model's calibration yield
+(42.7 % to 84.1 %), the restart that leaves CAL low by the logic bench
+(24 failed checks), and the layout fault by the core's configuration.
+Every whole-IP run of the sign-off finished, all 63 cal runs among them.
 
 The drawn core (op-amp and trim DAC) is 360.6 um by 124.5 um
 (44,890 um²). `signoff run signoff/core.toml` in the same run passed DRC,
-LVS, extraction, the core's own slew row (6.81 V/us rising at slow_cold
-on the core alone) and its planted layout fault,
+LVS, extraction, the core's own slew row and its planted layout fault,
 and layout/rules.py counted no LU.b or wide-metal spacing errors. The
 layout is drawn by layout/core.py and shown in doc/figures/core_layout.png.
+
+CI takes 121 minutes against the specification's aim of 30 minutes. A cal
+run with the extracted core and first-order Gear takes about 400 s with
+eight at once, where the plan allowed 90 s (design review L4).
 
 ### 2.1 Runs outside CI
 
 These runs were made outside CI and are not judged by it. `make
-crossings` and `make cal100` ran on commit d04e58f, the circuit and decks
-of the sign-off run above; `make lateref-slow` ran once on the earlier
-circuit of commit 8613456 and has not been rerun.
+crossings` and `make cal100` ran on commit d04e58f, whose circuit and
+whole-IP decks are those of the sign-off run above. `make lateref-slow`
+ran once on the earlier circuit of commit 8613456 and has not been rerun.
+`make model` ran at typ on commit dda66dd and drew the datasheet's model
+plots.
 
 `make crossings` ran each block's shortest bench without mismatch at the
 five crossings in the following table, and every run finished, the five
@@ -198,7 +214,7 @@ specification on the benches in benches/ at the corners of
 signoff/pyrsense.limits.toml. The last line of `signoff run` gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is listed in signoff/pending, which `.ci/run` prints before it
-calls `make check`. The parts of the IP that are not built yet are listed
+calls `make check`. A part of the IP not yet built is listed
 there too.
 
 The datasheet is doc/datasheet.rst. The design failures met so far, each
