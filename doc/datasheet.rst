@@ -92,7 +92,7 @@ flops, two to resynchronise BIASOK and REFOK and two of hold-off, so the
 reset is released on the fourth rising clock edge after both are high.
 The logic then waits for SUPOK and SHPOK, which compare VDD × 7/40 and
 SHP / 2 with REF, so the search starts only with VDD above about 2.87 V
-and the core rail above about 1.0 V.
+and the core rail above about 1.0 V (thresholds in section 4).
 
 During the search CAL ties both input legs of the gain network to SHP, so
 a drop across the shunt does not enter the trim. The six bits are decided
@@ -360,17 +360,19 @@ following table, from the sign-off run of commit dda66dd.
      - 0
 
 The logic bench drives pyrsense_cal in Icarus around the model, which
-answers CMP from OUT against REF for a drawn offset. It checks the final
-code against the nearest code for 643 calibrations over the trim range
+answers CMP from OUT against REF for a drawn offset. In the sign-off run
+of commit dda66dd it checked the final code against the nearest code for
+643 calibrations over the trim range
 with and without comparator offset and noise, the exact edge of DONE, the
 restart from mid-code when SUPOK or SHPOK drops during the search and
 after DONE, and the reset held by BIASOK and REFOK. The reset test counts
 every output bit that is unknown or floating after reset, with the other
 inputs floating or unknown.
 
-The OpenROAD flow places and routes the logic on sg13g2_stdcell in a
-110 um by 110 um die and times the routed block at the slow (1.08 V,
-125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+The OpenROAD flow places and routes the logic on sg13g2_stdcell in the
+110 um by 110 um die that flow/config.mk sets. It times the routed block
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with
+a 5 % derate.
 
 9 A reference outside the restriction
 =====================================
@@ -387,7 +389,8 @@ risen when the record ended at 1.07 ms.
 10 Layout
 =========
 
-The core holds the op-amp and the trim DAC in 360.6 um by 124.5 um. M1 and
+The core holds the op-amp and the trim DAC in 360.6 um by 124.5 um
+(44,890 um² in the sign-off run of commit dda66dd). M1 and
 M2 sit in a common-centroid quad with dummies, M3 and M4 are
 interdigitated, and the 65 DAC units (63 binary, the fixed unit and the
 search unit) fill an array of 3 by 22 around a dummy at its centre, with

@@ -1,4 +1,6 @@
-# fastroute.tcl     global routing layers (FASTROUTE_TCL)
+# ---------------------------------------------------------------------------
+# fastroute.tcl     global routing layers and adjustment
+# ---------------------------------------------------------------------------
 # 0.3 of each layer held back, for the denser tracks of tracks.tcl
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,4 +1,6 @@
-# tracks.tcl        routing tracks on the cells' grid (MAKE_TRACKS)
+# ---------------------------------------------------------------------------
+# tracks.tcl        routing tracks on the cells' grid
+# ---------------------------------------------------------------------------
 # The platform's own miss the sites: 0.48 in x and 0.42 in y on Metal1 to
 # Metal5 put every track over the cells' pins. TopMetal as the platform.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

@@ -100,3 +100,22 @@ bytes after the last plot. It cannot keep RawRead out of the loop above
 without a time limit on the read or without finding the end of each ASCII
 plot itself, which is the work of the parser it was meant to replace.
 spicelib is therefore not used, and measure.readers keeps its own parser.
+
+4. Last value cut inside its line
+---------------------------------
+
+Failure
+    The test of a truncated ASCII file passed only because its temporary
+    folder name held the word the test looked for. The reader had refused
+    the file with "header ends early", a message about the wrong part of
+    the file, and an ASCII file cut inside its last value was read as data
+    with that value shortened.
+
+Cause
+    A values line was taken as complete whenever any bytes were left,
+    even with no newline after them.
+
+Fix
+    A values line with no newline after it now raises "truncated at point
+    P, variable V". The test of a file cut inside its last line, in a
+    folder whose name holds no such word, covers it.
