@@ -106,14 +106,13 @@ spicelib is therefore not used, and measure.readers keeps its own parser.
 
 Failure
     The test of a truncated ASCII file passed only because its temporary
-    folder name held the word the test looked for. The reader had refused
-    the file with "header ends early", a message about the wrong part of
-    the file, and an ASCII file cut inside its last value was read as data
-    with that value shortened.
+    folder name held the word the test looked for. The reader did refuse
+    the file, but with "header ends early", a message about the wrong part
+    of the file.
 
 Cause
-    A values line was taken as complete whenever any bytes were left,
-    even with no newline after them.
+    A values line with bytes left but no newline after them went to the
+    header-line reader, whose error names the header.
 
 Fix
     A values line with no newline after it now raises "truncated at point
