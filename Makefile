@@ -10,6 +10,7 @@ CONFIG       := signoff/pyrsense.toml
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP          := build/rtl/pyrsense_cal.vvp
 CORE_GDS     := build/layout/core.gds
+CORE_NET     := build/layout/core_merged.spice
 SEED         ?= 7
 CORNER       ?= typ
 JOBS         ?= 8
@@ -21,7 +22,7 @@ CROSS_BENCHES := startup loop slew settle swing gain trimstep refok thresholds u
 
 .PHONY: all rtl gds typ cal cal100 lateref-slow crossings model logic flow layout check clean
 
-all: rtl gds
+all: rtl gds $(CORE_NET)
 
 # ---------------------------------------------------------------------------
 # build
@@ -41,24 +42,30 @@ $(CORE_GDS): layout/core.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/core.py -rd out=$@
 
+# Magic's netlist of the core with parallel fingers joined, which the
+# whole-IP benches simulate; its own configuration signs off Magic's as is
+$(CORE_NET): $(CORE_GDS) layout/merge.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
 # ---------------------------------------------------------------------------
 # runs while designing
 # ---------------------------------------------------------------------------
 
 # power-up, calibration, shunt ramp and load step, at typical unless CORNER says
-typ: $(VVP) $(CORE_GDS)
+typ: $(VVP) $(CORE_NET)
 	$(SIGNOFF) sim $(CONFIG) typ --corner $(CORNER) --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
 # calibration on sample 1 of the mismatch draw SEED (ngspice seed SEED * 10000 + 1)
-cal: $(VVP) $(CORE_GDS)
+cal: $(VVP) $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal > build/make/cal.log
 	@echo "seed $(SEED), sample 1, typ"
 	@grep -E '^(trim_code|offset_pre_mv|offset_post_mv|done_us) =' build/make/cal/spec/cal/typ_sample_1/run.log
 
 # calibration over 100 samples of draw 9, which CI does not use
-cal100: $(VVP) $(CORE_GDS)
+cal100: $(VVP) $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 100 --seed 9 -j $(JOBS) --out build/make/cal100 > build/make/cal100.log; \
 	grep -E '^(cal typ mismatch|row offset_after_cal|row offset_before_cal|row cal_done_time)' build/make/cal100.log
@@ -70,13 +77,13 @@ cal100: $(VVP) $(CORE_GDS)
 
 # REF rising with a 100 us time constant on a 1 ms VDD ramp, outside the
 # restriction that the datasheet states
-lateref-slow: $(VVP) $(CORE_GDS)
+lateref-slow: $(VVP) $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) lateref --corner typ,slow_cold,fast_hot --at cref=100n -j 3 --out build/make/lateref_slow > build/make/lateref_slow.log; \
 	grep -E '^(lateref|row)' build/make/lateref_slow.log
 
 # each block's shortest bench at the crossings
-crossings: $(VVP) $(CORE_GDS)
+crossings: $(VVP) $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $(CROSS_CORNERS) --samples 0 -j $(JOBS) --out build/make/crossings > build/make/crossings.log; \
 	grep -E '^row' build/make/crossings.log
@@ -87,7 +94,7 @@ crossings: $(VVP) $(CORE_GDS)
 
 # block runs, fit, statistics and settling check at CORNER, then the plots;
 # the offset plot takes the transistor samples of make cal100
-model: $(CORE_GDS)
+model: $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/make/model
 	@if [ -d build/make/cal100/spec/cal ]; then \
@@ -115,7 +122,7 @@ layout: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml
 
 # tests, rule counts, then sign-off on every configuration
-check: $(VVP) $(CORE_GDS)
+check: $(VVP) $(CORE_GDS) $(CORE_NET)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 	set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

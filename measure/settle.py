@@ -24,15 +24,9 @@ def edge_starts(t, stimulus):
     return np.sort(np.concatenate([rising, falling]))
 
 
-def main():
-    plot = read_plot(bench_file(RAW), "tran")
-    t, out, stimulus = plot["time"], plot["v(out)"], plot["v(stim)"]
-
-    starts = edge_starts(t, stimulus)
-    if len(starts) != 2:
-        raise MeasureError(f"expected two input edges, found {len(starts)}")
-
-    # Each edge is judged up to the next one, against 1 % of its own step.
+def edge_settling(t, out, starts):
+    """Settling time after each edge, judged up to the next edge against
+    1 % of that edge's own step of OUT."""
     times = []
     ends = list(starts[1:]) + [t[-1]]
     for start, end in zip(starts, ends):
@@ -42,10 +36,23 @@ def main():
         step = abs(final - initial)
         if step < 0.1:
             raise MeasureError(f"OUT steps by only {step * 1e3:.1f} mV at {start * 1e6:.3f} us")
-        times.append(settling_time(t, out, start, BAND * step, end=end))
-        print(f"edge at {start * 1e6:.3f} us, step {step:.4f} V, settles in {times[-1] * 1e6:.4f} us")
+        times.append((start, step, settling_time(t, out, start, BAND * step, end=end)))
+    return times
 
-    figure("settle_us", worst(times, "max") * 1e6)
+
+def main():
+    plot = read_plot(bench_file(RAW), "tran")
+    t, out, stimulus = plot["time"], plot["v(out)"], plot["v(stim)"]
+
+    starts = edge_starts(t, stimulus)
+    if len(starts) != 2:
+        raise MeasureError(f"expected two input edges, found {len(starts)}")
+
+    times = edge_settling(t, out, starts)
+    for start, step, time in times:
+        print(f"edge at {start * 1e6:.3f} us, step {step:.4f} V, settles in {time * 1e6:.4f} us")
+
+    figure("settle_us", worst([time for _, _, time in times], "max") * 1e6)
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.analysis import settling_time
 from measure.readers import read_plot, read_table
+from measure.settle import edge_settling, edge_starts
 from model.frontend import BITS, FrontEnd
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -24,7 +24,6 @@ SEEDS    = range(1, 13)        # mismatch draws of the block runs
 DRAWS    = 10000               # model draws for the statistics
 DRAW_SEED = 20261225
 LIMIT_V  = 0.5e-3
-BAND     = 0.01                # settling band, share of the step
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -47,9 +46,10 @@ def header_text_from(text, seed):
     text, count = re.subn(r"(cornerMOS[hl]v\.lib\s+mos_\w\w)\s*$", r"\1_mismatch", text, flags=re.M)
     if count != 2:
         raise BenchError(f"expected two MOS libraries in the header, found {count}")
-    text, count = re.subn(r"(cornerRES\.lib\s+res_\w+?)\s*$", r"\1_mismatch", text, flags=re.M)
-    if count != 1:
-        raise BenchError(f"expected one resistor library in the header, found {count}")
+    for library, section in (("RES", "res"), ("CAP", "cap"), ("HBT", "hbt")):
+        text, count = re.subn(rf"(corner{library}\.lib\s+{section}_\w+?)\s*$", r"\1_mismatch", text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"expected one {section} library in the header, found {count}")
     text, count = re.subn(r"\bseed=\d+", f"seed={seed}", text)
     if count != 1:
         raise BenchError("the header sets no seed")
@@ -230,31 +230,20 @@ def linearity(front):
 # settling, model against transistors
 # ---------------------------------------------------------------------------
 
-def edge_settling(t, out, starts):
-    ends = list(starts[1:]) + [t[-1]]
-    times = []
-    for start, end in zip(starts, ends):
-        window = (t >= start) & (t <= end)
-        step = abs(out[window][-1] - np.interp(start, t, out))
-        if step < 0.1:
-            raise BenchError(f"OUT steps by only {step * 1e3:.1f} mV at {start * 1e6:.3f} us")
-        times.append(settling_time(t, out, start, BAND * step, end=end))
-    return max(times)
-
-
 def settling(work, header, cells, front):
     folder = work / "settle"
     run_deck(folder, "settle", deck_text(BENCHES / "settle.sp", header_text(header), cells), [])
     plot = read_plot(folder / "settle.raw", "tran")
     t, out, stimulus = plot["time"], plot["v(out)"], plot["v(stim)"]
 
-    # input edges at 2 us and 8 us, as the deck's pulse gives them
-    starts = [2e-6, 8e-6]
-    transistors = edge_settling(t, out, starts)
+    starts = edge_starts(t, stimulus)
+    if len(starts) != 2:
+        raise BenchError(f"expected two input edges in the settle deck, found {len(starts)}")
+    transistors = max(time for _, _, time in edge_settling(t, out, starts))
 
     model_t = np.arange(0.0, t[-1], 1e-9)
     shunt = 1.2 - np.interp(model_t, t, stimulus)
-    model = edge_settling(model_t, front.step_response(model_t, shunt), starts)
+    model = max(time for _, _, time in edge_settling(model_t, front.step_response(model_t, shunt), starts))
     return transistors, model
 
 

@@ -13,6 +13,8 @@ HEADER = """* typ
 .lib /kit/models/cornerMOShv.lib mos_tt
 .lib /kit/models/cornerRES.lib res_typ
 .lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
 .option seed=1 method=gear reltol=1e-4
 """
 
@@ -101,13 +103,17 @@ def test_mismatch_header():
     assert "mos_tt_mismatch" in text.splitlines()[1]
     assert "mos_tt_mismatch" in text.splitlines()[2]
     assert "res_typ_mismatch" in text
-    assert "cap_typ\n" in text
+    assert "cap_typ_mismatch" in text
+    assert "hbt_typ_mismatch" in text
+    assert "dio_tt\n" in text
     assert "seed=7 " in text
 
 
 def test_mismatch_header_refused_without_libraries():
     with pytest.raises(bench.BenchError):
         bench.header_text_from(HEADER.replace("cornerRES", "resistors"), 3)
+    with pytest.raises(bench.BenchError):
+        bench.header_text_from(HEADER.replace("cornerHBT", "bipolars"), 3)
     with pytest.raises(bench.BenchError):
         bench.header_text_from(HEADER.replace("seed=1 ", ""), 3)
 

@@ -192,7 +192,7 @@ The make targets are listed in the following table.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim and the core's GDS, build/layout/core.gds |
+| `make all` | builds build/rtl/pyrsense_cal.vvp for d_cosim, the core's GDS, build/layout/core.gds, and the core's extracted netlist with parallel fingers joined, build/layout/core_merged.spice, which the whole-IP benches simulate |
 | `make typ CORNER=slow_cold` | powers up, calibrates, then amplifies a 100 us shunt ramp and a load step at the corner (typical by default), prints the figures and writes build/make/typ_out.png |
 | `make cal SEED=7` | repeats the calibration at typical on the mismatch draw of seed 7 and prints the code, the offsets before and after trim and the DONE time |
 | `make model CORNER=slow_cold` | runs the model bench at the corner (typical by default): the block runs on the extracted core, the fit, 10,000 draws of the search, the linearity record and the settling check against the transistors, then draws build/make/linearity.png, settle_edge.png, loop_gain.png and, with the samples of `make cal100`, offset_trim.png |
