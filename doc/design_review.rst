@@ -158,10 +158,13 @@ severity given, the fix now in the circuit and the run that covers it.
        stops at the BIASOK and REFOK trips came from the keeper of each
        level shifter: gated by the shifter's own input stage, it closed a
        regenerative loop on a slow edge. Its pull-down is now gated by VDD being absent (note on the
-       level-shifter keeper). The whole-IP decks run first-order Gear at
+       level-shifter keeper). The whole-IP decks ran first-order Gear at
        reltol 1e-3 with a 50 ns step limit, because one run of the
        validation batch still stopped at the BIASOK edge under second
-       order.
+       order. First order made ngspice write past a state vector, so the
+       decks now run second-order Gear with a 20 ns step limit, and the
+       benches' logic supply has 10 pF of decoupling (note on CI run
+       time).
      - every whole-IP bench at every corner and sample in CI
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*,
        supply_current, function_typ, function_corners), and `make cal100`

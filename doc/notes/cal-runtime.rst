@@ -146,3 +146,11 @@ cal run took 407 s at the median and 489 s at the most, a laterail run
 The whole `.ci/run` took 102 minutes, against 42 minutes under second
 order; for its last 30 minutes the cores were also shared with runs
 outside CI.
+
+Since commit 2b9eeea the whole-IP runs simulate the core's extracted
+netlist with its parallel fingers joined, which cut a cal run to about a
+third of this time. First-order Gear was then dropped, because it makes
+ngspice write past a state vector when event-driven instances are
+present. The decks run second-order Gear with a 20 ns step limit, and
+the benches' logic supply has 10 pF of decoupling (note on CI run time
+and the fingers of the extracted core).

@@ -1,0 +1,127 @@
+CI run time and the fingers of the extracted core
+=================================================
+
+Failure
+-------
+
+The landing's CI of commit dda66dd did not finish within its 7200 s. The
+same `.ci/run` on a clean clone here had taken 120 min 55 s: 5785 s for
+the specification's runs and 1338 s for the planted faults.
+
+Cause
+-----
+
+The run folders of that sign-off run give the time of each run, with
+eight at once on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - Runs
+     - Time of each run
+   * - cal
+     - 63
+     - 437 s on average, 27,563 s in all
+   * - lateref
+     - 3
+     - 1798 s to 1912 s
+   * - model
+     - 3, and 3 more in its fault
+     - 752 s to 799 s
+   * - laterail
+     - 3
+     - 498 s to 526 s
+   * - typ
+     - 1
+     - 997 s
+
+signoff starts the benches in the order of the rows that use them, and
+the project's own rows come after the specification's, so the lateref
+runs started only at 3845 s and ended the specification's part at 5785 s.
+In the faults, the comparator fault reruns the model bench at each corner.
+
+ngspice's statistics for cal typ sample 6 (rerun from its run folder)
+gave 10,711 accepted and 6,066 rejected time points, 56,456 iterations
+and 8,000 equations, and 261 s of its 307 s went to loading the devices.
+Magic gives each finger of the drawn core as a device of its own, so the
+core brought 705 of the deck's 1087 MOS devices.
+
+Second-order Gear took 145 s for the same run against 323 s, but cal
+slow_cold sample 7 still stopped under it at 18.82 us, the BIASOK edge
+(note on calibration run time). With the KLU solver the run took 19 %
+less time, and sample 7 under second order then stopped at 22.25 us, the
+REFOK trip. Neither was adopted.
+
+Fix
+---
+
+layout/merge.py joins fingers with the same drain and source nets (in
+either order), gate, bulk, model and length into one device, adding
+widths, finger counts and junction areas and perimeters, and
+`make all` writes build/layout/core_merged.spice from Magic's netlist.
+signoff/pyrsense.toml names it as the core's extraction, so every
+whole-IP and model run simulates it, and signoff matches it against the
+schematic. signoff/core.toml still signs off Magic's netlist as it is.
+
+The nominal cal run at typ took 127 s alone against 409 s, with the same
+code (32) and DONE time (42.8313 us). The offset after trim moved from
+0.05647 mV to 0.05603 mV, the error at 100 mV from -1.019 mV to
+-1.033 mV and the supply current from 181.986 uA to 181.914 uA. The
+slew bench at typ gave 9.1282 V/us against 9.1208 V/us. `signoff sim` of
+the cal bench at typ, 21 runs with eight at once, took 115 s to 130 s a
+run, and every run finished. The model bench at typ took 141 s alone.
+
+Mismatch of joined fingers
+--------------------------
+
+The kit draws the threshold and mobility mismatch of a device with a
+sigma scaled by its whole area, which joining leaves unchanged, but it
+also draws an absolute 3 nm of width and length once per instance. A
+joined device takes that draw once, as the schematic's multi-finger
+device does, where 16 separate fingers averaged it. The offset before
+trim at typ over CI's 20 samples therefore widened from 0.79 mV sigma
+with separate fingers to 1.06 mV with joined ones, and the offset after
+trim went from 0.121 mV to 0.096 mV sigma. The joined netlist is the more
+pessimistic of the two before trim.
+
+A heap write past a state vector
+--------------------------------
+
+The sign-off run of commit 2b9eeea took 38 minutes, but laterail at
+slow_cold died 2 s into its transient with glibc's "corrupted size vs.
+prev_size" (ngspice exit code -6). 24 reruns of the same folder, eight at
+once, ran past that point. Under valgrind the deck wrote 32 bytes past a
+59,896-byte block at its first time step, every time. A deck of one
+adc_bridge, an inverter and a resistor does the same under first-order
+Gear (8 bytes past an 8-byte block), and neither deck does it under
+second-order Gear or trap. The separate-finger netlist had the same
+write, past a block of 132,472 bytes. glibc serves blocks of that size
+from their own pages, so the write fell into the page's slack, which is
+why no run had died of it before.
+
+The whole-IP decks now run second-order Gear. At its 50 ns step limit,
+cal slow_cold sample 4 stopped at 22.51 us: RD of the REFOK detector rose
+slowly through the first inverter's threshold, RDB fell 0.62 V in a
+2.7 ns step after a run of 50 ns steps, and every shorter step was then
+refused. Rerun with a 20 ns or a 10 ns step limit, the same deck went
+past 30 us. With 20 ns, `signoff sim` of the cal bench finished all 63
+runs at the three corners, with offsets after trim of -0.228 mV to
+0.225 mV, within 0.05 uV of the first-order run at each sample that was
+compared (typ sample 1 and fast_hot sample 2). A cal run took about 55 s
+with eight at once.
+
+Second order and 20 ns also stopped lateref at typ at 879.05 us, the
+instant at which it had stopped under second order before the fingers
+were joined. ngspice named VDDL as the node in trouble. The rail
+comparator was being reset after its strobe fell: X2 rose from 0.26 V to
+1.65 V over its last three steps, the last 2.5 ns long. Each of these
+went past 885 us: a 10 pF capacitor from VDDL to ground, trap, and a 5 ns
+step limit (at three times the run time). The benches' logic supply had
+1 ohm of source resistance and no capacitance, where the host's rail is
+decoupled at the IP, so the benches now give VDDL 10 pF. With it,
+`signoff sim` finished lateref, laterail, typ and unpowered at the three
+corners and cal at slow_cold, with the same figures as without it to the
+digits printed (cal at slow_cold, sample by sample). A lateref run took
+about 5 minutes.
