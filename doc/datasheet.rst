@@ -26,9 +26,11 @@ centred on zero.
 
 Each figure in this datasheet says whether it comes from the model, the
 schematic or the extracted core, and names the run that made it. In every
-transistor run the core (op-amp and trim DAC) is its extracted netlist and
-the rest of the IP is schematic with the kit's junction areas and
-estimated wire loads.
+transistor run the core (op-amp and trim DAC) is its extracted netlist,
+with parallel fingers joined into one device, and the rest of the IP is
+schematic with the kit's junction areas and estimated wire loads. The kit
+draws the width and length mismatch of a joined device once, as it does
+for a multi-finger device of the schematic.
 
 2 Ports
 =======
@@ -152,7 +154,7 @@ limits of the specification and the project's own rows. Min and max are
 taken over the three corners and, for the rows with mismatch, over every
 sample. Typ is the value at the typical corner, or the median of its
 samples. The table was generated from the sign-off run that `.ci/run` made
-on a clean clone of commit dda66dd with an empty HOME, and every transistor
+on a clean clone of commit 1019244 with an empty HOME, and every transistor
 figure in it comes from the extracted core with the rest of the IP as
 schematic. The model rows come from the model bench of the same run.
 
@@ -190,7 +192,7 @@ The corners of the run are listed in the following table.
 .. include:: characteristics.rst
 
 The supply current row is judged at typical only. At fast_hot the IP
-draws 263.6 uA, above 250 uA, because the bias current rises with
+draws 263.4 uA, above 250 uA, because the bias current rises with
 temperature.
 
 5 Transfer and linearity
@@ -200,8 +202,8 @@ The figure below shows OUT and its error from REF + 20 (SHP − SHN) over
 the shunt range in steps of 0.1 mV. It comes from the model, with the
 op-amp's gain along the output range taken from the swing bench on the
 extracted core and the network ratio from the gain network's block run,
-at typ (`make model` on commit dda66dd). The error is the finite loop
-gain's, -2.31 mV at 100 mV, with at most 0.051 mV from a straight
+at typ (`make model` on commit 1019244). The error is the finite loop
+gain's, -2.32 mV at 100 mV, with at most 0.051 mV from a straight
 line. Offset and the trim residual are left out of this figure.
 
 .. image:: figures/linearity.png
@@ -214,8 +216,8 @@ search the code passes 48, 40, 36, 34 and 33, one decision a clock edge,
 and ends on 32. At each decision the next trial bit rises at CODE 18 ps
 before the decided bit falls, which draws a one-point spike in the code
 trace. The plot was made by doc/figures/plot_out.py from the run of
-`make typ` at typ on commit d04e58f, outside CI. Its error figure,
-4.69 mV, equals that of the sign-off run of the same commit.
+`make typ` at typ on commit 1019244, outside CI. Its error figure,
+4.72 mV, equals that of the sign-off run of the same commit.
 
 .. image:: figures/typ_out.png
 
@@ -232,7 +234,7 @@ input. ngspice has no periodic noise analysis and its devices are silent
 in a transient, so this decision noise is an estimate from .noise of the
 loop and the preamplifier, not a simulation of the clocked search. The
 results are given in the following table, from the model bench of the
-sign-off run of commit dda66dd.
+sign-off run of commit 1019244.
 
 .. list-table::
    :header-rows: 1
@@ -243,21 +245,21 @@ sign-off run of commit dda66dd.
      - slow_cold
      - fast_hot
    * - Offset before trim, sigma
-     - 0.589 mV
-     - 0.600 mV
-     - 0.564 mV
+     - 1.17 mV
+     - 1.15 mV
+     - 1.20 mV
    * - Offset before trim, worst of 10,000
-     - 2.34 mV
-     - 2.34 mV
-     - 2.28 mV
+     - 4.70 mV
+     - 4.62 mV
+     - 4.80 mV
    * - Offset after trim, sigma
-     - 0.133 mV
-     - 0.134 mV
-     - 0.131 mV
+     - 0.130 mV
+     - 0.132 mV
+     - 0.129 mV
    * - Offset after trim, worst of 10,000
-     - 0.379 mV
-     - 0.404 mV
-     - 0.395 mV
+     - 0.399 mV
+     - 0.401 mV
+     - 0.413 mV
    * - Draws within ±0.5 mV after trim
      - 100 %
      - 100 %
@@ -267,27 +269,29 @@ sign-off run of commit dda66dd.
      - 0.406 mV
      - 0.390 mV
    * - Comparator offset, nominal and sigma, at its input
-     - 0.014 mV, 0.81 mV
-     - 0.017 mV, 0.81 mV
-     - 0.013 mV, 0.81 mV
+     - 0.014 mV, 0.67 mV
+     - 0.017 mV, 0.67 mV
+     - 0.013 mV, 0.65 mV
    * - Decision noise at the comparator's input, rms (estimate from .noise)
      - 0.83 mV
      - 0.77 mV
      - 0.97 mV
 
 The figure below compares the model's offsets before and after trim at
-typ (`make model` on commit dda66dd) with the 99 transistor samples of
-`make cal100` that finished (commit d04e58f, typ, seed 9).
+typ (`make model` on commit 1019244) with the 100 transistor samples of
+`make cal100` (commit 1019244, typ, seed 9).
 
 .. image:: figures/offset_trim.png
 
-The model's spread after trim at typ, 0.133 mV sigma, lies close to the
-0.121 mV of those transistor samples. Its spread before trim, 0.589 mV
-sigma, is narrower than the 0.989 mV of the same samples. The model draws
-that offset from 12 mismatch runs of the trim deck, and the cause of the
-difference has not been studied. The offset before trim moves the model's
-result after trim only through the trim range, which the 10,000 draws
-never reach.
+The model's spread after trim at typ, 0.130 mV sigma, lies close to the
+0.113 mV of those transistor samples. Its spread before trim, 1.17 mV
+sigma, is wider than their 0.981 mV. The model draws that offset from 12
+mismatch runs of the trim deck, so its sigma is known only to about 20 %
+(one standard error of a sigma from 12 draws). Before the core's
+fingers were joined it was 0.589 mV (model bench of commit dda66dd),
+against 0.989 mV over the cal100 samples of commit d04e58f. The offset
+before trim moves the model's result after trim only through the trim
+range, which the 10,000 draws never reach.
 
 7 Dynamic behaviour
 ===================
@@ -297,7 +301,7 @@ the extracted core, with the model's step overlaid. The model takes the
 op-amp's slew rates from the slew bench and its crossover and second pole
 from the loop bench, both on the extracted core, and is not fitted to
 this edge. The settling times to 1 % are compared in the following table,
-from the sign-off run of commit dda66dd, where the specification's row
+from the sign-off run of commit 1019244, where the specification's row
 allows ±10 %.
 
 .. list-table::
@@ -309,13 +313,13 @@ allows ±10 %.
      - slow_cold
      - fast_hot
    * - Extracted core, settle bench
-     - 0.704 us
-     - 0.919 us
-     - 0.496 us
+     - 0.703 us
+     - 0.918 us
+     - 0.495 us
    * - Model
      - 0.683 us
      - 0.914 us
-     - 0.490 us
+     - 0.489 us
    * - Model against the transistors
      - -2.9 %
      - -0.5 %
@@ -325,7 +329,7 @@ allows ±10 %.
 
 The figure below shows the loop gain of the op-amp loop at typ, opened at
 OUT by Tian's method with the loop bench on the extracted core (`make
-model` on commit dda66dd). Its phase margin is given in section 4.
+model` on commit 1019244). Its phase margin is given in section 4.
 
 .. image:: figures/loop_gain.png
 
@@ -334,7 +338,7 @@ model` on commit dda66dd). Its phase margin is given in section 4.
 
 pyrsense_cal is synthesisable SystemVerilog on VDDL, simulated inside the
 whole-IP benches through d_cosim. Its own checks are given in the
-following table, from the sign-off run of commit dda66dd.
+following table, from the sign-off run of commit 1019244.
 
 .. list-table::
    :header-rows: 1
@@ -361,7 +365,7 @@ following table, from the sign-off run of commit dda66dd.
 
 The logic bench drives pyrsense_cal in Icarus around the model, which
 answers CMP from OUT against REF for a drawn offset. In the sign-off run
-of commit dda66dd it checked the final code against the nearest code for
+of commit 1019244 it checked the final code against the nearest code for
 643 calibrations over the trim range
 with and without comparator offset and noise, the exact edge of DONE, the
 restart from mid-code when SUPOK or SHPOK drops during the search and
@@ -379,18 +383,16 @@ a 5 % derate.
 
 With 100 nF on REF its 1 kohm source gives a 100 us rise, far slower than
 section 3.3 allows. `make lateref-slow` ran the lateref bench so at the
-three corners, outside CI, on the circuit of commit 8613456, which still
-had the former level-shifter keeper and ran second-order Gear. It has not
-been rerun since. At typ and slow_cold DONE rose at VDD 2.955 V and
-2.907 V, and the offset at the corner supply was 0.059 mV. At fast_hot
-REF passes REFOK's trip about 200 us after its release, and DONE had not
-risen when the record ended at 1.07 ms.
+three corners, outside CI, on commit 1019244. At typ and slow_cold DONE
+rose at VDD 2.955 V and 2.907 V, and the offset at the corner supply was
+0.058 mV. At fast_hot REF passes REFOK's trip about 200 us after its
+release, and DONE had not risen when the record ended at 1.07 ms.
 
 10 Layout
 =========
 
 The core holds the op-amp and the trim DAC in 360.6 um by 124.5 um
-(44,890 um² in the sign-off run of commit dda66dd). M1 and
+(44,890 um² in the sign-off run of commit 1019244). M1 and
 M2 sit in a common-centroid quad with dummies, M3 and M4 are
 interdigitated, and the 65 DAC units (63 binary, the fixed unit and the
 search unit) fill an array of 3 by 22 around a dummy at its centre, with

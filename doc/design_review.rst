@@ -168,10 +168,10 @@ severity given, the fix now in the circuit and the run that covers it.
      - every whole-IP bench at every corner and sample in CI
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*,
        supply_current, function_typ, function_corners), and `make cal100`
-       over 100 samples of seed 9 (README, runs outside CI). Open outside
-       CI: 1 of the 100 cal100 runs stopped in ngspice at the
-       comparators' power-up with VDD near 0.82 V (README, runs outside
-       CI); its cause is not found.
+       over 100 samples of seed 9 (README, runs outside CI), where all
+       100 runs finished on commit 1019244. On commit d04e58f, under
+       first-order Gear, 1 of the 100 had stopped at the comparators'
+       power-up with VDD near 0.82 V, and its cause was not found.
    * - V2
      - The calibration runs give a step of about 0.45 mV per code in the
        loop against 0.40 mV in the offset budget, so half a step is
@@ -190,8 +190,8 @@ severity given, the fix now in the circuit and the run that covers it.
      - ISS 25 uA and I7 120 uA, because M6 keeps conducting on the rising
        edge and ISS sets both edges. The trim reference's margin lies on
        PBT, whose 8 pF of DAC gates dwarf the wiring. With the core
-       extracted, the rising slew is 6.81 V/us and the trim reference's
-       margin 65.7 degrees at slow_cold (sign-off run of commit d04e58f).
+       extracted, the rising slew is 6.82 V/us and the trim reference's
+       margin 65.7 degrees at slow_cold (sign-off run of commit 1019244).
      - slew bench on the extracted core at every corner (slew_rise and the
        core's own row), loop bench (trim_reference_phase_margin)
    * - V4
@@ -277,8 +277,11 @@ they measure. Each keeps its failing case, severity, fix and covering run.
        first-order Gear a cal run takes about 400 s with eight at once, and
        CI takes far longer than 30 minutes.
      - moderate
-     - None yet. The longer runs are needed to finish every whole-IP run
-       (note on calibration run time), and CI's wall time is recorded in
-       the README.
+     - Magic gave each of the core's 705 fingers as a device of its own.
+       The whole-IP runs now simulate its netlist with parallel fingers
+       joined (57 devices), under second-order Gear with a 20 ns step
+       limit, so a cal run takes about 50 s with eight at once and
+       `.ci/run` on a clean clone of commit 1019244 took 20 min 42 s
+       (note on CI run time and the fingers of the extracted core).
      - the wall time of each `.ci/run` (README, section 2)
 

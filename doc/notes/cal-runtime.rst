@@ -153,4 +153,5 @@ third of this time. First-order Gear was then dropped, because it makes
 ngspice write past a state vector when event-driven instances are
 present. The decks run second-order Gear with a 20 ns step limit, and
 the benches' logic supply has 10 pF of decoupling (note on CI run time
-and the fingers of the extracted core).
+and the fingers of the extracted core). `make cal100` on commit 1019244
+finished all 100 runs, cal100 sample 6 among them.

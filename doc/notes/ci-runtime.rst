@@ -77,14 +77,15 @@ Mismatch of joined fingers
 --------------------------
 
 The kit draws the threshold and mobility mismatch of a device with a
-sigma scaled by its whole area, which joining leaves unchanged, but it
-also draws an absolute 3 nm of width and length once per instance. A
-joined device takes that draw once, as the schematic's multi-finger
-device does, where 16 separate fingers averaged it. The offset before
-trim at typ over CI's 20 samples therefore widened from 0.79 mV sigma
-with separate fingers to 1.06 mV with joined ones, and the offset after
-trim went from 0.121 mV to 0.096 mV sigma. The joined netlist is the more
-pessimistic of the two before trim.
+sigma scaled by its whole area, which joining leaves unchanged. It also
+draws an absolute 3 nm of width and length once per instance, which a
+joined device takes once, as the schematic's multi-finger device does,
+where separate fingers averaged it. Every sample's draw changed as well,
+because fewer devices draw. Over CI's 20 samples at typ the offset before
+trim went from 0.79 mV sigma with separate fingers to 1.06 mV with joined
+ones. Over the samples of `make cal100` (seed 9) it was 0.989 mV on
+commit d04e58f (99 runs that finished) and 0.981 mV on commit 1019244
+(100 runs), so the larger sample shows no change from the joining.
 
 A heap write past a state vector
 --------------------------------
@@ -125,3 +126,11 @@ decoupled at the IP, so the benches now give VDDL 10 pF. With it,
 corners and cal at slow_cold, with the same figures as without it to the
 digits printed (cal at slow_cold, sample by sample). A lateref run took
 about 5 minutes.
+
+Result
+------
+
+`.ci/run` on a clean clone of commit 1019244 with an empty HOME took
+20 min 42 s on eight cores: 856 s for the specification's runs, in which
+the 63 cal runs took 43 s to 57 s each, and 261 s for the planted
+faults. Both configurations ended SIGNOFF PASS.

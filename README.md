@@ -60,32 +60,32 @@ The table below gives the worst figure of each row over the corners and
 mismatch samples, with the core extracted from its layout and the rest of
 the IP as schematic with junction areas and estimated wire loads. Every
 figure comes from the `signoff run signoff/pyrsense.toml` that `.ci/run`
-made on a clean clone of commit dda66dd with an empty HOME (exit 0, 121
-minutes of wall time on eight cores, of which the specification's runs
-took 5785 s and the planted faults 1338 s). Both configurations ended
+made on a clean clone of commit 1019244 with an empty HOME (exit 0, 20
+min 42 s of wall time on eight cores, of which the specification's runs
+took 856 s and the planted faults 261 s). Both configurations ended
 SIGNOFF PASS, and signoff/pending is empty. The datasheet gives the least,
 typical and greatest value of every row from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| offset after calibration | ±0.5 mV | -0.197 mV to 0.212 mV | fast_hot sample 11 | met, 60 of 60 sample runs |
-| offset before trim (stretch) | ±12 mV | -1.64 mV to 1.27 mV | sample runs | stretch row |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 1 | met, 60 of 60 sample runs |
-| rising slew, follower | ≥ 5 V/us | 6.81 V/us | slow_cold | met |
-| falling slew, follower | ≥ 5 V/us | 7.58 V/us | slow_cold | met |
+| offset after calibration | ±0.5 mV | -0.228 mV to 0.225 mV | fast_hot samples 2 and 9 | met, 60 of 60 sample runs |
+| offset before trim (stretch) | ±12 mV | -2.37 mV to 1.44 mV | sample runs | stretch row |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 45.0 us | slow_cold sample 9 | met, 60 of 60 sample runs |
+| rising slew, follower | ≥ 5 V/us | 6.82 V/us | slow_cold | met |
+| falling slew, follower | ≥ 5 V/us | 7.60 V/us | slow_cold | met |
 | fall over rise slew | 0.8 to 1.25 | 1.09 to 1.12 | typ | met |
 | settling, 1 V step to 1 % | ≤ 2 us | 0.92 us | slow_cold | met |
 | phase margin, op-amp loop | ≥ 60 deg | 71.5 deg | fast_hot | met |
 | phase margin, trim reference | ≥ 60 deg | 65.7 deg | slow_cold | met |
-| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.93 us | slow_cold, 1 us ramp | met |
+| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.94 us | slow_cold, 1 us ramp | met |
 | swing low, VDD 3.0 V | ≤ 0.3 V | 0.264 V | fast_hot | met |
-| swing high, VDD 3.0 V | ≥ 2.7 V | 2.786 V | fast_hot | met |
-| gain, least | ≥ 19.8 V/V | 19.962 V/V | fast_hot sample 4 | met |
-| gain, greatest | ≤ 20.2 V/V | 19.998 V/V | slow_cold sample 9 | met |
-| supply current after DONE | ≤ 250 uA | 182.0 uA | typ | met (263.6 uA at fast_hot, a row judged at typ only) |
-| function at typical (ramp and load step) | ≤ 30 mV | 4.69 mV | typ | met |
-| error at 100 mV after calibration | ≤ 30 mV | -1.22 mV to -0.70 mV | fast_hot, slow_cold | met |
-| model settling against the extracted core | ±10 % | -2.88 % to -0.48 % | typ, slow_cold | met |
+| swing high, VDD 3.0 V | ≥ 2.7 V | 2.783 V | fast_hot | met |
+| gain, least | ≥ 19.8 V/V | 19.960 V/V | fast_hot sample 6 | met |
+| gain, greatest | ≤ 20.2 V/V | 19.995 V/V | slow_cold sample 3 | met |
+| supply current after DONE | ≤ 250 uA | 181.9 uA | typ | met (263.4 uA at fast_hot, a row judged at typ only) |
+| function at typical (ramp and load step) | ≤ 30 mV | 4.72 mV | typ | met |
+| error at 100 mV after calibration | ≤ 30 mV | -1.24 mV to -0.72 mV | fast_hot, slow_cold | met |
+| model settling against the extracted core | ±10 % | -2.91 % to -0.52 % | typ, slow_cold | met |
 | logic bench, failed checks | 0 | 0 | Icarus | met |
 | logic reset test, unknown outputs | 0 | 0 | Icarus | met |
 | flow, worst setup slack, 5 % derate | ≥ 0 ns | 1499.39 ns | slow Liberty | met |
@@ -95,7 +95,7 @@ typical and greatest value of every row from the same run.
 | supply threshold (SUPOK) | 2.80 V to 2.95 V | 2.866 V | typ | met |
 | rail threshold (SHPOK) | 0.95 V to 1.05 V | 1.002 V | slow_cold | met |
 | VDD at DONE, 1 ms ramp, late REF | ≥ 2.85 V | 2.955 V | all | met |
-| offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.064 mV | fast_hot | met |
+| offset at corner supply, 1 ms ramp, late REF | ±0.5 mV | 0.063 mV | fast_hot | met |
 | SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V | all | met |
 | offset, late rail and drop during search | ±0.5 mV | 0.063 mV | fast_hot | met |
 | trim step in the loop (own row) | 0.375 mV to 0.42 mV | 0.390 mV to 0.407 mV | fast_hot, slow_cold | met |
@@ -106,13 +106,16 @@ typical and greatest value of every row from the same run.
 
 The model takes its parameters from block runs on the extracted core at
 each corner and draws the search 10,000 times a corner. Its offset after
-trim is at most 0.379 mV, 0.404 mV and 0.395 mV at typ, slow_cold and
+trim is at most 0.399 mV, 0.401 mV and 0.413 mV at typ, slow_cold and
 fast_hot, with every draw within 0.5 mV. The four planted faults were
 caught: the missing RX unit by the trim step (0.444 mV), the short load
 unit of the comparator's preamplifier by the model's calibration yield
-(42.7 % to 84.1 %), the restart that leaves CAL low by the logic bench
+(42.6 % to 84.5 %), the restart that leaves CAL low by the logic bench
 (24 failed checks), and the layout fault by the core's configuration.
 Every whole-IP run of the sign-off finished, all 63 cal runs among them.
+These runs simulate the core's extracted netlist with parallel fingers
+joined (layout/merge.py), under second-order Gear with a 20 ns step limit
+(note on CI run time and the fingers of the extracted core).
 
 The drawn core (op-amp and trim DAC) is 360.6 um by 124.5 um
 (44,890 um²). `signoff run signoff/core.toml` in the same run passed DRC,
@@ -120,25 +123,23 @@ LVS, extraction, the core's own slew row and its planted layout fault,
 and layout/rules.py counted no LU.b or wide-metal spacing errors. The
 layout is drawn by layout/core.py and shown in doc/figures/core_layout.png.
 
-CI takes 121 minutes against the specification's aim of 30 minutes. A cal
-run with the extracted core and first-order Gear takes about 400 s with
-eight at once, where the plan allowed 90 s (design review L4).
+CI took 20 min 42 s against the specification's aim of 30 minutes. A cal
+run took 43 s to 57 s with eight at once, and a lateref run 332 s to
+347 s (design review L4).
 
 ### 2.1 Runs outside CI
 
-These runs were made outside CI and are not judged by it. `make
-crossings` and `make cal100` ran on commit d04e58f, whose circuit and
-whole-IP decks are those of the sign-off run above. `make lateref-slow`
-ran once on the earlier circuit of commit 8613456 and has not been rerun.
-`make model` ran at typ on commit dda66dd and drew the datasheet's model
-plots.
+These runs were made outside CI on commit 1019244, the commit of the
+sign-off run above, and are not judged by it: `make crossings`, `make
+cal100`, `make lateref-slow`, and `make model` and `make typ` at typ,
+which drew the datasheet's plots.
 
 `make crossings` ran each block's shortest bench without mismatch at the
 five crossings in the following table, and every run finished, the five
 whole-IP cal runs among them. Every
 figure meets its limit except the supply current at ff 3.0 V 110 C, which
 the specification judges at typical only. Over the five crossings the
-settling time is at most 0.89 us, the swing 0.264 V to 2.786 V at 3.0 V,
+settling time is at most 0.89 us, the swing 0.264 V to 2.783 V at 3.0 V,
 the gain 19.964 V/V to 19.990 V/V, the trim step 0.397 mV to 0.406 mV with
 at least 12.31 mV from mid-code to either end, REFOK's trip 0.298 V to
 0.423 V, SUPOK 2.866 V, SHPOK 1.002 V, and the current from SHP and SHN
@@ -147,38 +148,37 @@ with VDD at 0 V at most 1.12 uA.
 | Figure | ss 3.0 V 110 C | ff 3.0 V 110 C | ff 3.0 V 0 C | tt, passives bcs | tt, passives wcs |
 |---|---|---|---|---|---|
 | bias start-up after a 1 us ramp (us) | 7.56 | 5.74 | 5.81 | 5.53 | 5.82 |
-| phase margin, op-amp loop (deg) | 75.3 | 71.8 | 72.2 | 72.1 | 75.4 |
+| phase margin, op-amp loop (deg) | 75.3 | 71.7 | 72.1 | 72.0 | 75.4 |
 | phase margin, trim reference (deg) | 69.4 | 70.5 | 67.0 | 68.2 | 66.2 |
-| rising slew (V/us) | 9.81 | 14.27 | 9.98 | 11.35 | 7.45 |
-| falling slew (V/us) | 10.84 | 15.63 | 11.35 | 12.88 | 8.23 |
-| offset after calibration (mV) | 0.082 | 0.061 | 0.040 | 0.053 | 0.060 |
+| rising slew (V/us) | 9.82 | 14.23 | 9.98 | 11.34 | 7.46 |
+| falling slew (V/us) | 10.74 | 15.57 | 11.34 | 12.83 | 8.25 |
+| offset after calibration (mV) | 0.082 | 0.061 | 0.040 | 0.052 | 0.060 |
 | DONE after VDD reaches 3.0 V (us) | 45.0 | 41.0 | 41.0 | 42.8 | 42.8 |
-| error at 100 mV after calibration (mV) | -0.25 | -1.05 | -1.40 | -1.19 | -0.88 |
-| supply current after DONE (uA) | 203.7 | 256.2 | 185.9 | 208.8 | 161.0 |
+| error at 100 mV after calibration (mV) | -0.27 | -1.06 | -1.41 | -1.20 | -0.89 |
+| supply current after DONE (uA) | 203.6 | 256.1 | 185.8 | 208.7 | 160.9 |
 
 The supply current row of the specification is judged at typical only.
-At ff 3.0 V 110 C the IP draws 256.2 uA, and at fast_hot 263.6 uA, above
+At ff 3.0 V 110 C the IP draws 256.1 uA, and at fast_hot 263.4 uA, above
 its 250 uA, because the bias current rises with temperature.
 
 `make cal100` ran the cal bench at typical over 100 mismatch samples of
-seed 9, eight runs at once on eight cores. All 100 runs ended under make.
-99 finished and 1 stopped in ngspice (sample 6 at 4.945 us, as the rail
-comparator's weak latch resolved its power-up state with VDD near 0.82 V,
-55 ns before a rising clock edge; the same deck went through with a 1 ns
-step limit, and the cause is not found). Over the 99 runs that finished,
-the offset after trim is -0.229 mV to +0.292 mV (sigma 0.121 mV) and DONE
-comes 42.8 us after VDD reaches 3.0 V. A run took 439 s at the median with
-eight at once, and at most 687 s while other runs shared the cores. The
-make target took 98 minutes.
+seed 9 on commit 1019244, eight runs at once on eight cores, in 12 min
+48 s. All 100 runs finished, with the offset after trim from -0.204 mV to
++0.205 mV (sigma 0.113 mV), the offset before trim from -2.45 mV to
++2.24 mV (sigma 0.981 mV) and DONE 42.83 us after VDD reaches 3.0 V. On
+commit d04e58f, with separate fingers and first-order Gear, 1 of the 100
+runs had stopped in ngspice (sample 6 at 4.945 us, at the comparators'
+power-up, cause not found).
 
-`make lateref-slow` ran the lateref bench with 100 nF on REF, so REF rises
-with a 100 us time constant from VDD = 2.5 V, outside the datasheet's
-restriction. At typ and slow_cold DONE rose at VDD 2.955 V and 2.907 V,
-and the offset at the corner supply was 0.059 mV in both. At fast_hot
-DONE had not risen when the 1.07 ms record ended: REF passes REFOK's trip
-there (0.41 V to 0.45 V) about 200 us after its release, so the hold-off
-and the search could not finish within the record. The run gives no
-offset there, and the late_reference rows are not judged on it.
+`make lateref-slow` ran the lateref bench with 100 nF on REF on commit
+1019244, so REF rises with a 100 us time constant from VDD = 2.5 V,
+outside the datasheet's restriction. At typ and slow_cold DONE rose at
+VDD 2.955 V and 2.907 V, and the offset at the corner supply was
+0.058 mV in both. At fast_hot DONE had not risen when the 1.07 ms record
+ended: REF passes REFOK's trip there (0.41 V to 0.45 V) about 200 us after
+its release, so the hold-off and the search could not finish within the
+record. The run gives no offset there, and the late_reference rows are
+not judged on it.
 
 ## 3 Use
 
