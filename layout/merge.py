@@ -10,6 +10,7 @@ from collections import OrderedDict
 
 MOS     = ("sg13_hv_pmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_lv_nmos")
 SUMMED  = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 NUMBER  = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.I)
 SCALE   = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -65,15 +66,16 @@ def merge(lines):
         entry = groups.get(key)
         if entry is None:
             entry = groups[key] = {"name": name, "first": len(out), "params": params,
-                                   "sums": dict.fromkeys(SUMMED, 0.0), "fingers": 0,
-                                   "count": 0}
+                                   "sums": dict.fromkeys(SUMMED, 0.0), "seen": set(),
+                                   "fingers": 0, "count": 0}
             out.append(None)
             order.append(key)
+        # drain and source areas follow the nets, not the line's order
         for item in SUMMED:
             if item in params:
-                # drain and source areas follow the nets, not the line's order
-                item_key = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(item, item) if flipped else item
-                entry["sums"][item_key] += value(params[item])
+                target = SWAPPED.get(item, item) if flipped else item
+                entry["sums"][target] += value(params[item])
+                entry["seen"].add(target)
         entry["fingers"] += int(value(params.get("ng", "1")))
         entry["count"] += 1
     for key in order:
@@ -81,7 +83,7 @@ def merge(lines):
         drain, source, gate, bulk, model, length = key
         params = OrderedDict(entry["params"])
         for item in SUMMED:
-            if item in params:
+            if item in entry["seen"]:
                 params[item] = f"{entry['sums'][item]:.6g}"
         params["ng"] = str(entry["fingers"])
         text = " ".join(f"{k}={v}" for k, v in params.items())
@@ -90,7 +92,7 @@ def merge(lines):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Join the parallel MOS fingers of a flat netlist.")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)

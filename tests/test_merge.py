@@ -126,3 +126,15 @@ def test_command_fails_on_missing_file(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"),
                              str(tmp_path / "out.spice")], capture_output=True, text=True)
     assert result.returncode == 1
+
+
+def test_area_missing_on_first_finger_still_adds():
+    lines = [
+        "X0 D G S B sg13_hv_nmos w=10u l=1u",
+        "X1 S G D B sg13_hv_nmos ad=3p as=5p w=10u l=1u",
+    ]
+    merged, _, _ = merge.merge(lines)
+    _, params = fields(merged[0])
+    # X1's drain is net S, the joined device's source
+    assert float(params["as"]) == pytest.approx(3e-12)
+    assert float(params["ad"]) == pytest.approx(5e-12)
