@@ -82,7 +82,17 @@ XMI2N REFOK RDB VSS  VSS  sg13_hv_nmos w=1u   l=1u ng=1
 * wire loads, estimated
 CW1   PBT  VSS  10f
 CW2   FORCE VSS 5f
-CW3   REFOK VSS 5f
-CW4   RDB  VSS  5f
+* REFOK gets a 0.1 pF plate in place of its 5 fF of wire, as BIASOK does
+* in the bias: with wire alone a Newton step at the second inverter's
+* switching point moved REFOK to 45.8 V, and the run stopped (note on
+* Newton iterates gone to NaN).
+XCOK  REFOK VSS  cap_cmim w=8u l=8u
+* RDB gets a plate of its own for the same reason as DETB in the bias:
+* with only wire on RDB, REFOK switched inside one 100 ns step and a
+* whole-IP run stopped in ngspice at REFOK's edge (note on Newton iterates
+* gone to NaN).
+* The plate goes to VDD, so RDB follows VDD up and REFOK stays low on a
+* ramp, as DETB in the bias does.
+XCRB  RDB  VDD  cap_cmim w=8u l=8u
 
 .ends dacref

@@ -24,5 +24,15 @@ XMK     A    OFF  VSS  VSS   sg13_hv_nmos w=0.3u l=8u    ng=1
 
 * output on VDDL
 XI      Y    P    VDDL VSS   sg13g2_inv_1
+* P gets a 0.1 pF plate. While BIASOK or REFOK passes the input stage's
+* threshold slowly, both of its devices are saturated and P has almost no
+* conductance, so a Newton step moved P by the stage's current over that
+* conductance: -10.8 V in one iteration, after which the thin-oxide
+* inverter and buffer ran to hundreds of volts and NaN, and the run stopped
+* (note on Newton iterates gone to NaN). The plate adds C/h to P, bounding
+* that step. It slows P's rising edge to some 20 ns (estimated from
+* XMP1's current at VDDL). The plate goes to VDDL, so P follows VDDL up
+* and Y stays low while the logic supply rises.
+XCP     P    VDDL cap_cmim w=8u l=8u
 
 .ends lsdn

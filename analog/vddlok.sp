@@ -36,7 +36,14 @@ XMK     S    NS     VSS  VSS  sg13_hv_nmos w=16u  l=4u    ng=2
 XCG     G    VSS    cap_cmim w=8u l=8u
 
 * BIASOK low holds G high, because the reference current is not yet valid
-XMB     G    BIASOK VDD  VDD  sg13_hv_pmos w=4u   l=0.45u ng=1
+* BIASOK reaches the hold through 100 kohm and 0.6 pF (about 60 ns), so G
+* is let go over tens of ns once BIASOK has switched. Driven from BIASOK
+* itself, the hold let G go inside BIASOK's own edge, G, GB, OKB and OK had
+* to follow in the same time step, and whole-IP runs stopped in ngspice at
+* the BIASOK edge (note on Newton iterates gone to NaN).
+XMB     G    BOKD   VDD  VDD  sg13_hv_pmos w=4u   l=0.45u ng=1
+XRBD    BIASOK BOKD VSS  rppd     w=0.5u l=192u b=0
+XCBD    BOKD VSS    cap_cmim w=20u l=20u
 
 * ---------------------------------------------------------------------------
 * outputs
@@ -54,6 +61,12 @@ XI1N    GB   G      VSS  VSS  sg13_hv_nmos w=0.3u l=1u    ng=1
 * detector's trip).
 XI2P    OKB  GB     VDD  VDD  sg13_hv_pmos w=8u   l=0.4u  ng=2
 XI2N    OKB  GB     VSS  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1
+* OKB gets a 0.1 pF plate to VDD, towards "VDDL absent", as BIASOK and
+* REFOK have theirs towards "not ready". Without it, a Newton step at
+* XI2's switching point put OKB at -11.5 V as VDDL rose in the late logic
+* supply bench at slow_cold, and the run stopped (note on Newton iterates
+* gone to NaN).
+XCOKB   OKB  VDD    cap_cmim w=8u l=8u
 XI3P    OKI  OKB    VDD  VDD  sg13_hv_pmos w=4u   l=0.4u  ng=1
 XI3N    OKI  OKB    VSS  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1
 

@@ -28,13 +28,18 @@ Rclk    CLKS  CLK   100
 
 * Second-order Gear at reltol 1e-3 with a 20 ns step limit in the decks.
 * First order makes ngspice 45 write past a state vector when
-* event-driven instances are present (note on CI run time). At 50 ns, 2 of
-* 27 cal runs stopped at a detector edge, and lateref stopped as the
-* StrongARMs regenerated (note on detector hysteresis). trtol stays at 1,
-* XSPICE's own value: with 7, lateref at typ let its steps grow from 1.3 ns
-* to 4.6 ns along the rail comparator's regeneration at 171.05 us and its
-* Newton iterates ran to NaN (note on Newton iterates gone to NaN).
-.options method=gear reltol=1e-3 xtrtol=1
+* event-driven instances are present (note on CI run time). XSPICE sets
+* trtol to 1 when A devices are present; with xtrtol=5 the nominal cal run
+* at typ took 26,805 Newton iterations against 42,215 (note on CI run
+* time). Longer steps, and xtrtol 5 before the down-shifters, BIASOK,
+* REFOK and OKB had plates of their own and the logic supply detector took
+* BIASOK through an RC, stopped runs at the power-up edges; at 50 ns with
+* all of these, 1 of the first 26 cal runs stopped, at VDD 0.66 V (note on
+* Newton iterates gone to NaN). With xtrtol 7, lateref at typ let its
+* steps grow from 1.3 ns to 4.6 ns along the comparators' regeneration at
+* 171.05 us and its Newton iterates ran to NaN; with 5 it finished. KLU
+* stopped 2 of 41 cal runs at the BIASOK edge, and is not used.
+.options method=gear reltol=1e-3 xtrtol=5
 
 * IP and load
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense

@@ -378,8 +378,12 @@ finding keeps its failing case, severity, fix and covering run.
        remained came from Newton iterates of the level shifters running to
        NaN on the strobe edges, which followed the clock by the logic
        model's 10 ns; the model now answers in 0.3 ns through 100 ps
-       bridge edges (note on Newton
-       iterates gone to NaN).
+       bridge edges (note on Newton iterates gone to NaN). Traced under
+       longer steps, the power-up edges ran to NaN from nodes held at a
+       switching point with almost no charge: the down-shifter's P, REFOK
+       and BIASOK. Each now has a 0.1 pF plate, DETB and RDB have theirs
+       again, and the logic supply detector takes BIASOK through a 60 ns
+       RC (same note, and note on the logic supply detector's trip).
      - startup bench at 1 us and 1 ms ramps (bias_ok_edges,
        reference_ok_edges), refok bench (reference_ok_hysteresis), every
-       whole-IP run of ``.ci/run`` at a 20 ns step limit
+       whole-IP run of ``.ci/run`` at a 20 ns step limit with xtrtol 5

@@ -213,3 +213,89 @@ trips of BIASOK and REFOK needing up to 23 to 34 Newton iterations
 through the down-shifters and the logic supply's buffers (note on Newton
 iterates gone to NaN), so that edge is the next one to take apart before
 the limit can be raised. The decks keep 20 ns.
+
+Where a cal run's time goes, and the tolerance, step limit and record
+--------------------------------------------------------------------
+
+The nominal cal deck at typ of commit 1d49ef8, rerun from its run folder
+with `rusage all` and its time points written out: 10,154 accepted and
+2,298 rejected time points, 42,215 Newton iterations, and 97 s of its
+120 s of analysis in loading the devices. 4,034 of the accepted points
+were 20 ns steps at the limit. Each clock edge before the logic's release
+took 27 points; after it, each edge took about 160, because the supply
+and rail comparators are strobed on every clock and their StrongARMs and
+shifters switch. ngspice sets trtol to 1 when XSPICE devices are present,
+and the steps after each edge grew by only 10 % to 20 % a step.
+
+The same deck with one setting changed at a time. The iteration counts
+are exact; the times (user time of each run, five to nine runs at once on
+this machine's eight cores) are only a guide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Setting
+     - Accepted points
+     - Newton iterations
+     - User time
+   * - as committed (trtol 1, 20 ns)
+     - 10,154
+     - 42,215
+     - 141 s
+   * - abstol 1e-10, vntol 1e-5
+     - 10,116
+     - 40,138
+     - 135 s
+   * - KLU
+     - 10,153
+     - 42,200
+     - 129 s
+   * - 100 ns step limit
+     - 7,182
+     - 36,384
+     - 121 s
+   * - xtrtol 3
+     - 8,018
+     - 30,853
+     - 86 s
+   * - xtrtol 5
+     - 7,222
+     - 26,805
+     - 98 s
+   * - xtrtol 7
+     - 6,830
+     - 24,737
+     - 71 s to 84 s
+   * - xtrtol 7, 50 ns
+     - 4,365
+     - 19,253
+     - 52 s
+   * - xtrtol 7, 100 ns, KLU
+     - 3,598
+     - 17,905
+     - 44 s
+   * - xtrtol 15
+     - stopped at 59.02 us
+     -
+     -
+   * - xtrtol 7, 200 ns
+     - stopped at 16.02 us
+     -
+     -
+
+The offset after trim, the code and the error at 100 mV agreed with the
+committed settings to 15 nV, to the code and to 1.1 uV in every run that
+finished. The longer steps stopped runs at the power-up edges of BIASOK,
+REFOK and the logic supply flag, and the tolerance of 7 stopped lateref
+at typ; the traces, and the plates and the RC that the design has since
+gained, are in the note on Newton iterates gone to NaN.
+
+The cal record also ended 14 us after its 100 mV step, in windows of
+5.5 us and 8 us. The drop now steps in 1 us, each figure is the mean over
+one clock period from 2 us after an edge (the settling row gives under
+0.9 us to 1 %), and the record ends at 78.2 us instead of 88 us. The
+thresholds bench crossed windows of +-40 mV of VDD and +-20 mV of SHP,
+five and six times the spread of its trips; they are +-25 mV and +-10 mV
+now, and its record is 180 us instead of 280 us. Each measure is bound to
+its window, so a trip outside it voids the run.

@@ -98,3 +98,20 @@ level shifters running to NaN, and the decks were changed at that cause
 truncation tolerance). The bridges' 1 ns edges above gave way to 100 ps
 edges then. `.ci/run` on commit 8b5ca00 finished every whole-IP run (note
 on Newton iterates gone to NaN).
+
+Later still: with longer steps the detectors' edges stopped runs again,
+and the traces showed why the edge capacitors above had only moved the
+trouble: every node that stands at a switching point while the slow input
+crosses needs charge of its own, the output inverter's too. DETB and RDB
+have their plates again, BIASOK, REFOK and the down-shifters' P have
+plates as well, and the decks run xtrtol 5 at the 20 ns step limit (note
+on Newton iterates gone to NaN).
+
+The first plates on DETB and RDB went to VSS, and the startup bench then
+counted two rises of BIASOK and of REFOK in 4 and 5 of its 6 runs: on the
+1 ms ramp at slow_cold the weak first inverter held DETB behind VDD, so
+BIASOK read high from VDD 0.64 V to 0.73 V, and REFOK from 0.64 V to
+0.78 V, before their real rise. Those plates now go to VDD, so DETB and
+RDB follow VDD up and the flags stay low; the plates on BIASOK and REFOK
+go to VSS and P's goes to VDDL, each towards "not ready". The startup
+bench then counted one rise in all six runs.

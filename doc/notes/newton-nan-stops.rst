@@ -135,3 +135,122 @@ latevddl.sp); a logic that never drops DONE still fails the row.
 
 Only these run folders were traced with the fix; the whole-IP runs of
 ``.ci/run`` are what judge it.
+
+Larger steps, tried on commit 1d49ef8
+-------------------------------------
+
+To cut the CI's run time, the whole-IP decks were rerun with other step
+limits, truncation tolerances and KLU (note on CI run time). These stops
+came of it, each with "cause unrecorded" unless named:
+
+- At a 100 ns step limit, xtrtol 7 and KLU, 29 of the first 51 cal runs
+  to end stopped (sign-off draw; 17 of 20 at typ, 2 of 20 at slow_cold,
+  10 of 11 at fast_hot), all at the BIASOK edge (near 16 us at typ,
+  13.5 us at fast_hot, 18.5 us at slow_cold) but two near 4 us, and
+  fastramp at typ and lateref at fast_hot stopped as well. The nominal
+  cal deck at typ with xtrtol 7 and a 200 ns limit, without KLU,
+  stopped at 16.02 us. Its last points, written with every node saved:
+  the bias detector's DET rose 0.87 V to 1.08 V and DETB fell 2.53 V to
+  2.17 V over an 80 ns step,
+  after which BIASOK had to switch inside the next one. With the logic
+  supply detector's BIASOK hold (XMB in vddlok.sp) tied off, the same deck
+  went past 30 us; with the down-shifter's input tied off instead, it
+  stopped at the same instant. So the step that fails is the one in which
+  BIASOK releases G, and G, GB, OKB and OK follow inside it. At 20 ns
+  these edges take several steps each.
+- At 20 ns with xtrtol 7 and KLU, cal slow_cold sample 3 stopped at
+  18.374 us and fast_hot sample 6 at 16.76 us, both at the BIASOK edge,
+  where DETB fell 0.42 V in the last 20 ns step. Without KLU the same
+  settings finished all 63 cal runs, so KLU is not used.
+- At 20 ns with xtrtol 7 without KLU, 78 of 79 whole-IP runs finished;
+  lateref at typ stopped at 171.05 us as in the CI of commit 1b64699
+  above, its three StrongARMs regenerating over 1 ns to 2.5 ns steps
+  (rail comparator X2 0.18 V, 0.40 V, 0.88 V, 1.77 V). With xtrtol 5 and
+  with xtrtol 3 that run finished (in 320 s and 380 s on a shared
+  machine).
+- At 20 ns with xtrtol 5, cal typ sample 11 stopped at 15.91 us, at the
+  BIASOK edge. The logic supply detector now takes BIASOK through a
+  60 ns RC (note on the logic supply detector's trip), and that folder
+  then went past 30 us.
+- At 100 ns with xtrtol 5 and that RC, cal typ sample 7 stopped at
+  18.84 us at REFOK's edge: RD rose 0.14 V a step, RDB fell 2.86 V to
+  2.62 V over the last one, and REFOK had to switch inside the next. With
+  a 0.1 pF plate on RDB the folder went past 26 us (its control, without
+  the plate, stopped at the same instant). RDB in dacref.sp and DETB in
+  bias.sp now have such plates, so the weak first inverter takes tens of
+  ns over each edge.
+- At 100 ns with xtrtol 5, the RC and both plates, 7 of the first 46 cal
+  runs to end stopped, all at slow_cold: four at the BIASOK edge
+  (18.38 us to 18.71 us), where in sample 1 DETB fell 2.55 V to 2.34 V
+  over the last 50 ns step before every shorter one failed, and three
+  near 21.3 us (21.24 us, 21.26 us and 21.54 us; not traced).
+
+The Newton iterates of these stops
+----------------------------------
+
+Two of them were traced under gdb as before, printing at every Newton
+iteration of the failing step the nodes that moved most:
+
+- cal typ sample 19 at 20 ns, xtrtol 5, with the RC and both plates,
+  stopped at 18.8623 us. The step to 18.8823 us: iteration 1 moved RDB
+  from 1.64 V to 1.35 V, iterations 2 and 3 REFOK to 0.58 V and 0.90 V,
+  and iteration 4 put the down-shifter's P (xdnref.p, the VDDL input
+  stage's output) at -10.76 V. From there the thin-oxide inverter and
+  buffer after it ran to -444 V and 2059 V, VDDL to 22.9 V, and by
+  iteration 13 3468 unknowns were NaN. At that instant both devices of
+  the input stage are saturated, so P has almost no conductance, and a
+  Newton step moves it by the stage's current over that conductance.
+- cal typ sample 18 at 100 ns with the down-shifter's P on a 0.1 pF plate
+  stopped at 18.6186 us. The 66 ns step after it: iteration 1 moved RDB
+  from 1.70 V to 0.62 V and iteration 2 put REFOK at 45.8 V and P at
+  -15.4 V; the up-shifters followed to 3e4 V by iteration 9, and NaN came
+  at iteration 24. REFOK, the second inverter's output, had only 5 fF.
+
+Each node whose driver stands at its switching point while a slow input
+crosses it needs charge of its own, so that C/h bounds the Newton step.
+P in lsdn.sp, BIASOK in bias.sp and REFOK in dacref.sp now have 0.1 pF
+plates. The folders of both stops then went past 30 us (each control,
+unchanged, stopped at the same instant). With the plate on P alone, a
+100 ns batch of every whole-IP run (sign-off draw) had three stops: cal
+typ sample 18 above, cal fast_hot sample 5 at 13.58 us (the BIASOK edge)
+and typ at 18.83 us (REFOK's edge); lateref, laterail, fastramp,
+latevddl and unpowered finished at every corner.
+
+With the plates on BIASOK and REFOK as well, the 100 ns batch still
+stopped cal fast_hot sample 3 at 13.69 us and slow_cold sample 1 at
+18.88 us, 2 of the first 52 cal runs to end. The first, traced: on a
+3.6 ns step, iteration 1 put the logic supply flag's buffer output
+(VDDLB) at 917 V and its inner node at -87 V, with the down-shifter's
+output VDDLL, the buffer's input, at 0.68 V, half way through its
+switching; by iteration 4 the other down-shifters and up-shifters had
+followed. Each plate moves the failing node one stage down a chain whose
+input crosses slowly, so 100 ns was given up, and 50 ns was tried next
+(note on CI run time).
+
+At 50 ns with xtrtol 5, the RC and the plates, every whole-IP run of the
+sign-off draw finished (79 runs). The plates on DETB and RDB then went
+from VSS to VDD, because the startup bench counted false rises of
+BIASOK and REFOK at low VDD with them on VSS (note on detector
+hysteresis), and P's went to VDDL. In the batch after that, latevddl at
+slow_cold stopped at 31.94 us as VDDL rose: on a 12.6 ns step, iteration
+1 moved GB from 1.38 V to 2.50 V, and iteration 2 put OKB, the logic
+supply detector's second inverter output, at -11.5 V, and through it
+the shifters' hold gates; NaN followed. OKB now has a 0.1 pF plate to
+VDD, and that folder went past 40 us (its control stopped at the same
+instant).
+
+The next 50 ns batch, with that plate, stopped cal typ sample 18 at
+3.99 us, with VDD at 0.66 V: on a 50 ns step the trim bits' shifter
+outputs and the DAC's switch nodes in the core ran to tens of volts from
+the first iterations (TH3 -0.35 V, the DAC's tail gates 1 V to 3.5 V, its
+sources -46 V by iteration 5). This is the region where every device
+leaves deep subthreshold, and it was not taken further. The decks went
+back to the 20 ns limit, keeping xtrtol 5, the RC and every plate. At
+20 ns every cal, fastramp, laterail, latevddl, typ and unpowered run of the
+sign-off draw finished, but lateref at typ stopped at 127.05 us: on a
+4.65 ns step, iteration 1 put the rail comparator's X2 at 3.73 V from
+1.83 V, above VDD, and the preamplifier's tail and cascode nodes followed
+(TP 8.1 V by iteration 6), as at 171.05 us with xtrtol 7. lateref now sets
+xtrtol 3 in its own control section (a second .options line does not
+override the first); with 3, lateref finished at all three corners
+(488 s each, six runs at once).

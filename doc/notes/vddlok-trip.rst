@@ -72,3 +72,26 @@ In analog/vddlok.sp:
 With these, `signoff sim` of latevddl at typ, slow_cold and fast_hot
 without mismatch finished every run, on the product and on the planted
 fault. The bench has not been run with mismatch samples.
+
+The hold's release at the BIASOK edge
+-------------------------------------
+
+Failure: with longer time steps (note on CI run time), most cal runs
+stopped in ngspice at the BIASOK edge with "cause unrecorded". The
+nominal cal deck at typ with xtrtol 7 and a 200 ns step limit stopped at
+16.02 us, as DETB fell through the second inverter's threshold (note on
+Newton iterates gone to NaN), and at the 20 ns limit with xtrtol 5, cal
+typ sample 11 of the sign-off draw stopped at 15.91 us in the same place.
+
+Cause: XMB took its gate from BIASOK itself, so the step in which BIASOK
+switched also let G go, and G, GB, OKB and OK had to follow inside that
+one step. With XMB's gate tied off the 200 ns deck went past 30 us; with
+the down-shifter's input tied off instead it stopped at the same
+instant.
+
+Fix: BIASOK reaches XMB through 100 kohm and a 0.6 pF plate (XRBD, XCBD,
+about 60 ns), so the hold lets G go over several steps after BIASOK has
+switched. The 200 ns deck, the same deck at 100 ns and the folder of typ
+sample 11 then went past 30 us. A hold released 60 ns later changes
+nothing that the logic sees: OK follows G through its own 50 ns delay
+and the reset release waits for two clock edges.
