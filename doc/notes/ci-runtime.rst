@@ -193,6 +193,11 @@ last quarter hour.
      - 63 min 45 s
      - 428 min
      - SIGNOFF OPEN on the pending trim rows alone
+   * - 729c85b (xtrtol 5, lateref 3; shorter cal and thresholds records;
+       plates on the power-up edges' nodes)
+     - 40 min 18 s
+     - 227 min
+     - SIGNOFF OPEN on the pending trim rows alone
 
 The run of 8b5ca00 is the first in which every whole-IP run finished. Its
 cal runs took a median of 214 s each (eight at once) against 154 s in the
@@ -299,3 +304,19 @@ thresholds bench crossed windows of +-40 mV of VDD and +-20 mV of SHP,
 five and six times the spread of its trips; they are +-25 mV and +-10 mV
 now, and its record is 180 us instead of 280 us. Each measure is bound to
 its window, so a trip outside it voids the run.
+
+Result: `.ci/run` on a clean clone of commit 729c85b with an empty HOME,
+nothing else running, exited 0 in 40 min 18 s of wall time and 13,535 s
+of user and 65 s of system time (227 min), against 63 min 45 s and
+428 min for commit 8b5ca00. The specification's part took 1652 s and the
+faults 554 s. Every whole-IP run finished. That is 73 % of the CPU time of
+the review's run of commit 012ea8c (312 min on its machine), not the half
+that issue 12 asks, and 40 min of wall time, not 30. Before it, the
+whole-IP benches of the sign-off draw (79 runs) were run with `signoff
+sim`, eight at once, on every setting that was tried (note on Newton
+iterates gone to NaN); at 20 ns with xtrtol 5 and the final circuit only
+lateref at typ stopped, and lateref now sets xtrtol 3. What is left of the
+CPU time: the 63 cal runs, the 21 thresholds runs at their 20 ns limit,
+three model runs and the faults' reruns. A longer step limit would cut
+the whole-IP runs by about a third more (table above), once the power-up
+edges converge under it at every sample.

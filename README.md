@@ -58,30 +58,29 @@ analog/.
 
 ## 2 Results
 
-The last sign-off run, `.ci/run` on a clean clone of commit 8b5ca00 with
-an empty HOME, exited 0 in 63 min 45 s of wall time and 25,682 s of CPU
-time (user and system of `time`) on this machine's eight cores. Every
-whole-IP run of it finished. The core's configuration ended SIGNOFF PASS;
-pyrsense ended SIGNOFF OPEN, on the two trim rows of signoff/pending
-(three recorded attempts, note on the trim step spread) and on the planted
-fault that their row must catch. Over the 63 cal runs the offset after
-calibration is -0.220 mV to +0.218 mV and DONE comes at most 37.00 us
-after VDD reaches 3.0 V.
+The last sign-off run, `.ci/run` on a clean clone of commit 729c85b with
+an empty HOME, exited 0 in 40 min 18 s of wall time and 13,600 s (227 min)
+of CPU time (user and system of `time`) on this machine's eight cores, with
+nothing else running. Every whole-IP run of it finished. The core's
+configuration ended SIGNOFF PASS; pyrsense ended SIGNOFF OPEN, on the two
+trim rows of signoff/pending (three recorded attempts, note on the trim
+step spread) and on the planted fault that their row must catch. Over the
+63 cal runs the offset after calibration is -0.213 mV to +0.229 mV and
+DONE comes at most 37.00 us after VDD reaches 3.0 V.
 
-Earlier runs of this design stopped in ngspice at about one run in thirty
-to forty. The cause was found under gdb: on each strobe edge, the level
-shifters' Newton iterates ran to tens of volts, and now and then to NaN,
-from which ngspice never recovers (note on Newton iterates gone to NaN).
-The logic model now answers 0.3 ns after its inputs through 100 ps bridge
-edges, inside the clock's edge, and the whole-IP decks keep XSPICE's own
-truncation tolerance. That run misses issue 12's bound of 30 minutes of wall
-time and half the CPU time of the review's run of commit 012ea8c
-(64 min 29 s and 312 min of CPU); it is slower than that run: its 63 cal runs took 192 s to
-236 s each (median 214 s, eight at once), against 116 s to 227 s (median
-154 s) in the run of commit 1b64699 before the tolerance changed, and its
-three lateref runs 680 s to 695 s (note on CI run time).
+The run before it, on commit 8b5ca00, took 63 min 45 s and 428 min of
+CPU. The whole-IP decks now run XSPICE's truncation tolerance at 5 rather
+than 1 (lateref at 3), the cal and thresholds records are shorter, and the
+nodes from which the power-up edges sent Newton iterates to NaN have
+plates of their own (notes on CI run time and on Newton iterates gone to
+NaN). The run still misses issue 12's bounds of 30 minutes of wall time
+and half the CPU time of the review's run of commit 012ea8c (64 min 29 s
+and 312 min on its machine; 156 min would be half): it used 73 % of that
+CPU time. Longer step limits stopped runs at the power-up edges and were
+not adopted.
 
-The table below gives the worst figure of each other row from that run,
+The table below gives the worst figure of each other row from the run of
+commit 729c85b,
 with the core extracted from its layout and the rest of the IP as
 schematic with junction areas and estimated wire loads. The datasheet
 gives the least, typical and greatest value of every row from the same
@@ -89,8 +88,8 @@ run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| offset after calibration | ±0.5 mV | -0.220 mV to 0.218 mV | fast_hot samples 1 and 16 | met |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.00 us | slow_cold sample 3 | met |
+| offset after calibration | ±0.5 mV | -0.213 mV to 0.229 mV | slow_cold sample 15, typ sample 12 | met |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.00 us | slow_cold sample 9 | met |
 | DONE after a 1 us ramp, slowest clock phase (own row) | ≤ 50 us | 42.65 us | slow_cold | met |
 | offset after a 1 us ramp (own row) | ±0.5 mV | 0.061 mV | fast_hot | met |
 | rising slew, follower | ≥ 5 V/us | 7.11 V/us | slow_cold | met |
@@ -101,22 +100,22 @@ run.
 | phase margin, trim reference | ≥ 60 deg | 65.5 deg | slow_cold | met |
 | bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.64 us | slow_cold, 1 us ramp | met |
 | rising edges of BIASOK and of REFOK (own rows) | 1 | 1 | every ramp and corner | met |
-| REFOK hysteresis (own row) | ≥ 30 mV | 47 mV | slow_cold sample 1 | met |
+| REFOK hysteresis (own row) | ≥ 30 mV | 47 mV | slow_cold sample 20 | met |
 | swing low, VDD 3.0 V | ≤ 0.3 V | 0.266 V | fast_hot | met |
 | swing high, VDD 3.0 V | ≥ 2.7 V | 2.782 V | fast_hot | met |
-| gain, least | ≥ 19.8 V/V | 19.954 V/V | fast_hot sample 4 | met |
-| gain, greatest | ≤ 20.2 V/V | 19.998 V/V | slow_cold sample 6 | met |
-| supply current after DONE | ≤ 250 uA | 189.1 uA | typ | met |
+| gain, least | ≥ 19.8 V/V | 19.964 V/V | fast_hot sample 9 | met |
+| gain, greatest | ≤ 20.2 V/V | 20.003 V/V | slow_cold sample 5 | met |
+| supply current after DONE | ≤ 250 uA | 188.2 uA | typ | met |
 | function at typical (ramp and load step) | ≤ 30 mV | 4.66 mV | typ | met |
-| error at 100 mV after calibration | ≤ 30 mV | -0.76 mV | slow_cold | met |
+| error at 100 mV after calibration | ≤ 30 mV | -1.18 mV | fast_hot | met |
 | model settling against the extracted core | ±10 % | -2.80 % | typ | met |
 | model calibration yield (own row) | ≥ 99 % | 100 % | typ | met |
 | logic bench and reset test | 0 | 0 | Icarus | met |
 | flow, setup and hold slack, 5 % derate | ≥ 0 ns | 1499.4 ns, 0.125 ns | slow, fast Liberty | met |
 | flow, routing and DRC violations | 0 | 0 | | met |
-| supply threshold (SUPOK), REF 0.5 V and ±1 % | 2.80 V to 2.95 V | 2.828 V | typ, REF 0.495 V | met |
+| supply threshold (SUPOK), REF 0.5 V and ±1 % | 2.80 V to 2.95 V | 2.827 V | typ, REF 0.495 V | met |
 | rail threshold (SHPOK), REF 0.5 V and ±1 % | 0.95 V to 1.05 V | 1.012 V | slow_cold, REF 0.505 V | met |
-| REFOK trip, REF 0.5 V and ±1 % (own row) | 0.25 V to 0.48 V | 0.256 V | slow_cold sample 19 | met |
+| REFOK trip, REF 0.5 V and ±1 % (own row) | 0.25 V to 0.48 V | 0.259 V | slow_cold sample 20 | met |
 | VDD at DONE, slow ramp, late REF | ≥ 2.85 V | 2.951 V | fast_hot | met |
 | offset at corner supply, slow ramp, late REF | ±0.5 mV | 0.062 mV | fast_hot | met |
 | SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V | fast_hot | met |
@@ -124,10 +123,10 @@ run.
 | VDD current while VDDL is absent (own row) | ≤ 300 uA | 271.9 uA | fast_hot | met |
 | DONE after VDDL reaches 1.08 V (own row) | ≤ 50 us | 33.37 us | fast_hot | met |
 | offset, VDDL late (own row) | ±0.5 mV | 0.061 mV | fast_hot | met |
-| VDDLOK rising, falling trip and hysteresis (own rows) | ≤ 0.95 V, ≥ 0.5 V, ≥ 50 mV | 0.927 V, 0.643 V, 149 mV | over 60 samples | met |
-| trim step in the loop (own row) | 0.375 mV to 0.42 mV | 0.3858 mV to 0.4258 mV | slow_cold sample 14 | open, 7 of 60 samples miss |
-| trim range to code 0 (own row) | ≥ 12 mV | 12.35 mV | fast_hot sample 6 | met |
-| trim range to code 63 (own row) | ≥ 12 mV | 11.95 mV | fast_hot sample 6 | open, 1 of 60 samples misses |
+| VDDLOK rising, falling trip and hysteresis (own rows) | ≤ 0.95 V, ≥ 0.5 V, ≥ 50 mV | 0.929 V, 0.649 V, 148 mV | over 60 samples | met |
+| trim step in the loop (own row) | 0.375 mV to 0.42 mV | 0.3816 mV to 0.4339 mV | slow_cold sample 1 | open, 8 of 60 samples miss |
+| trim range to code 0 (own row) | ≥ 12 mV | 12.22 mV | fast_hot sample 6 | met |
+| trim range to code 63 (own row) | ≥ 12 mV | 11.82 mV | fast_hot sample 6 | open, 2 of 60 samples miss |
 | SHP and SHN current, VDD at 0 V (own row) | ±5 uA | 1.10 uA | fast_hot | met |
 | REF current, VDD at 0 V (own row) | ±5 uA | 0.0006 uA | fast_hot | met |
 
@@ -135,7 +134,7 @@ The drawn core (op-amp and trim DAC) is 363.7 um by 124.5 um. Every DAC
 bit's centroid lies on the array's centre, as `make layout` reads back
 from the GDS. The whole-IP runs simulate the core's extracted netlist with
 parallel fingers joined (layout/merge.py), under second-order Gear with a
-20 ns step limit and XSPICE's truncation tolerance (notes on CI run time,
+20 ns step limit and a truncation tolerance of 5 (notes on CI run time,
 on detector hysteresis and on Newton iterates gone to NaN).
 
 ### 2.1 Runs outside CI
