@@ -2,9 +2,9 @@
 .. design_review.rst   findings on the plan and what covers them
 .. ---------------------------------------------------------------------------
 
-=====================
+======================
 pyrsense design review
-=====================
+======================
 
 1 Findings on the plan
 ======================

@@ -220,7 +220,7 @@ iterates gone to NaN), so that edge is the next one to take apart before
 the limit can be raised. The decks keep 20 ns.
 
 Where a cal run's time goes, and the tolerance, step limit and record
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 The nominal cal deck at typ of commit 1d49ef8, rerun from its run folder
 with `rusage all` and its time points written out: 10,154 accepted and

@@ -1,5 +1,5 @@
 Whole-IP runs that stopped on a Newton iterate gone to NaN
-=========================================================
+==========================================================
 
 Failure
 -------
