@@ -23,8 +23,10 @@ Cref    REF   0     2p
 * each figure is the mean over one clock period from 2 us after an edge
 * (settling row: under 0.9 us to 1 %). On nominal devices at typ the
 * offset read so was 4 uV lower, and the error at 100 mV 0.16 mV smaller
-* (-0.92 mV against -1.08 mV), than in the former windows, which began
-* 4 us after 2 us edges.
+* (-0.92 mV against -1.08 mV), than in the run of commit 1d49ef8, whose
+* windows began 4 us after 2 us edges; the tolerance and step settings
+* tried alone moved these figures by at most 15 nV and 1.1 uV (note on CI
+* run time), so the windows account for the difference.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
 Vdrop   SHP   SHNS  pwl(0 50m 64u 50m 65u 0 71u 0 72u 100m)
