@@ -55,8 +55,14 @@ Alogic  [dclk dcmp dsup dshp dbias dref dvddl dpower]
 Aout    [dt5 dt4 dt3 dt2 dt1 dt0 dshift dcal dstrb dstrbs ddone]
 +       [LT5 LT4 LT3 LT2 LT1 LT0 LSHIFT LCAL LSTRB LSTRBS LDONE] pyrsense_fromlog
 
+* The bridges hand an edge to the logic 1 ps after the time point that
+* crossed. The logic model cannot step back: once it has run to an input
+* event, a rejected analog step that ends before that event stops the run
+* ("time reversal"). With 100 ps, a step cut to 80 ps after a clock edge
+* did so (cal, typ sample 8, without a step limit); a step shorter than
+* 1 ps is far rarer (note on CI run time).
 .model pyrsense_tolog   adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-+                       rise_delay=100p fall_delay=100p
++                       rise_delay=1p fall_delay=1p
 
 * Simulation only: VDDL itself, below which the logic model holds its flops
 * in a bad state to stand for unpowered flops. 0.7 V lies above the other
@@ -64,7 +70,7 @@ Aout    [dt5 dt4 dt3 dt2 dt1 dt0 dshift dcal dstrb dstrbs ddone]
 * when the flops are released, and below the trip of VDDLOK.
 Apower  [VDDL] [dpower]                                          pyrsense_power
 .model pyrsense_power   adc_bridge in_low=0.7 in_high=0.7
-+                       rise_delay=100p fall_delay=100p
++                       rise_delay=1p fall_delay=1p
 
 * The logic's outputs reach the buffers with 100 ps edges, as a standard
 * cell's output does. The logic model answers inside the clock's edge,

@@ -19,64 +19,74 @@ Cref    REF   0     2p
 
 * core rail and shunt
 * The drop is 50 mV from before VDD rises until DONE, so a calibration that
-* still sees SHN would trim the drop away. Its steps have 1 us edges, and
-* each figure is the mean over one clock period from 2 us after an edge
-* (settling row: under 0.9 us to 1 %). On nominal devices at typ the
-* offset read so was 4 uV lower, and the error at 100 mV 0.16 mV smaller
-* (-0.92 mV against -1.08 mV), than in the run of commit 1d49ef8, whose
-* windows began 4 us after 2 us edges; the tolerance and step settings
-* tried alone moved these figures by at most 15 nV and 1.1 uV (note on CI
-* run time), so the windows account for the difference.
+* still sees SHN would trim the drop away. It then steps to 0 mV from 2 us
+* after DONE and to 100 mV from 9 us after DONE, with 1 us edges, and each
+* figure is the mean over one clock period from 2 us after an edge
+* (settling row: under 0.9 us to 1 %). TIMER counts 1 V per us from DONE's
+* rise, so the record ends 16.2 us after DONE at every corner and sample.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 64u 50m 65u 0 71u 0 72u 100m)
+Btimer  0     TIMER I = 1u * (v(DONE) > 0.6 ? 1 : 0)
+Ctimer  TIMER 0     1p
+Rtimer  TIMER 0     100G
+Bdrop   SHP   SHNS  V = 50m * (1 - max(0, min(1, v(TIMER) - 2))) + 100m * max(0, min(1, v(TIMER) - 9))
 Rshn    SHNS  SHN   1
 
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
-+ v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl)
++ v(C0) v(C1) v(C2) v(C3) v(C4) v(C5) i(Vvdd) i(Vvddl) v(TIMER)
 
 .control
 set num_threads=1
-tran 200n 78.2u 0 20n
+* The record ends 16.2 us after DONE. A DONE later than 70 us, 50 us after
+* VDD reaches 3.0 V, leaves the windows outside the record, and their
+* measures fail.
+stop when v(timer) > 16.2
+tran 200n 90u 0 200n
 
 * timing
 let vdd_final = v(vdd)[length(v(vdd)) - 1]
 let t_vdd30 = 20u * 3.0 / vdd_final
 meas tran t_done    when v(done)=0.6 rise=1
 let done_us = (t_done - t_vdd30) * 1e6
-let done_early = t_done lt 63u
 
 * offset before trim, just ahead of the search
 meas tran out_pre   find v(out) when v(xdut.shifth)=1.5 rise=1
 meas tran ref_pre   find v(ref) when v(xdut.shifth)=1.5 rise=1
 let offset_pre_mv = (out_pre - ref_pre) / 20 * 1000
 
+* windows of one clock period, 2 us after each edge of the drop
+let zero_from = t_done + 5u
+let zero_to   = t_done + 9u
+let full_from = t_done + 12u
+let full_to   = t_done + 16u
+let code_at   = t_done + 15.5u
+
 * offset after trim, drop at 0 mV
-meas tran out_zero  avg v(out) from=67u to=71u
-meas tran ref_zero  avg v(ref) from=67u to=71u
-meas tran shp_zero  avg v(shp) from=67u to=71u
-meas tran shn_zero  avg v(shn) from=67u to=71u
+meas tran out_zero  avg v(out) from=$&zero_from to=$&zero_to
+meas tran ref_zero  avg v(ref) from=$&zero_from to=$&zero_to
+meas tran shp_zero  avg v(shp) from=$&zero_from to=$&zero_to
+meas tran shn_zero  avg v(shn) from=$&zero_from to=$&zero_to
 let offset_post_mv = ((out_zero - ref_zero) / 20 - (shp_zero - shn_zero)) * 1000
 
 * error at 100 mV
-meas tran out_full  avg v(out) from=74u to=78u
-meas tran ref_full  avg v(ref) from=74u to=78u
-meas tran shp_full  avg v(shp) from=74u to=78u
-meas tran shn_full  avg v(shn) from=74u to=78u
+meas tran out_full  avg v(out) from=$&full_from to=$&full_to
+meas tran ref_full  avg v(ref) from=$&full_from to=$&full_to
+meas tran shp_full  avg v(shp) from=$&full_from to=$&full_to
+meas tran shn_full  avg v(shn) from=$&full_from to=$&full_to
 let error_mv = (out_full - ref_full - 20 * (shp_full - shn_full)) * 1000
 
 * supply current after DONE
-meas tran i_vdd     avg i(Vvdd)  from=74u to=78u
-meas tran i_vddl    avg i(Vvddl) from=74u to=78u
+meas tran i_vdd     avg i(Vvdd)  from=$&full_from to=$&full_to
+meas tran i_vddl    avg i(Vvddl) from=$&full_from to=$&full_to
 let supply_ua = -(i_vdd + i_vddl) * 1e6
 
 * trim code
-meas tran code0 find v(c0) at=77.5u
-meas tran code1 find v(c1) at=77.5u
-meas tran code2 find v(c2) at=77.5u
-meas tran code3 find v(c3) at=77.5u
-meas tran code4 find v(c4) at=77.5u
-meas tran code5 find v(c5) at=77.5u
+meas tran code0 find v(c0) at=$&code_at
+meas tran code1 find v(c1) at=$&code_at
+meas tran code2 find v(c2) at=$&code_at
+meas tran code3 find v(c3) at=$&code_at
+meas tran code4 find v(c4) at=$&code_at
+meas tran code5 find v(c5) at=$&code_at
 let half = 0.6
 let code = (code0 gt half) + 2*(code1 gt half) + 4*(code2 gt half) + 8*(code3 gt half) + 16*(code4 gt half) + 32*(code5 gt half)
 
@@ -85,11 +95,8 @@ echo "offset_pre_mv = $&offset_pre_mv"
 echo "done_us = $&done_us"
 echo "supply_ua = $&supply_ua"
 
-* DONE after the drop step would void the offset and error points
-if done_early
-  echo "offset_post_mv = $&offset_post_mv"
-  echo "error_mv = $&error_mv"
-end
+echo "offset_post_mv = $&offset_post_mv"
+echo "error_mv = $&error_mv"
 .endc
 
 .end

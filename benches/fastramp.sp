@@ -33,7 +33,7 @@ Rshn    SHNS  SHN   1
 
 .control
 set num_threads=1
-tran 200n 80u 0 20n
+tran 200n 80u 0 200n
 
 * timing
 let vdd_final = v(vdd)[length(v(vdd)) - 1]

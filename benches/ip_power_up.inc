@@ -26,20 +26,20 @@ Cvddl   VDDL  0     10p
 Vclk    CLKS  0     pulse(0 {vlogic} {clock_delay} 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
-* Second-order Gear at reltol 1e-3 with a 20 ns step limit in the decks.
-* First order makes ngspice 45 write past a state vector when
-* event-driven instances are present (note on CI run time). XSPICE sets
-* trtol to 1 when A devices are present; with xtrtol=5 the nominal cal run
-* at typ took 26,805 Newton iterations against 42,215 (note on CI run
-* time). Longer steps, and xtrtol 5 before the down-shifters, BIASOK,
-* REFOK and OKB had plates of their own and the logic supply detector took
-* BIASOK through an RC, stopped runs at the power-up edges; at 50 ns with
-* all of these, 1 of the first 26 cal runs stopped, at VDD 0.66 V (note on
-* Newton iterates gone to NaN). With xtrtol 7, lateref at typ let its
-* steps grow from 1.3 ns to 4.6 ns along the comparators' regeneration at
-* 171.05 us and its Newton iterates ran to NaN; with 5 it finished. KLU
-* stopped 2 of 41 cal runs at the BIASOK edge, and is not used.
-.options method=gear reltol=1e-3 xtrtol=5
+* Second-order Gear at reltol 1e-3 and xtrtol 3, and no step limit below
+* the decks' 200 ns output step. First order makes ngspice 45 write past a
+* state vector when event-driven instances are present (note on CI run
+* time). XSPICE sets trtol to 1 when A devices are present. Under the
+* former 20 ns limit, xtrtol 5 took the nominal cal run at typ to 26,805
+* Newton iterations against 42,215 at 1; without the limit, at xtrtol 3,
+* it takes 20,849. Without the limit at xtrtol 5, 2 of 63 cal runs and 1 of
+* 3 late logic supply runs stopped at power-up events (VDD 0.66 V to 0.77 V,
+* VDDL rising), where one 55 ns step carried the up-shifters' outputs and
+* the core's DAC nodes into Newton iterates of hundreds of volts and then
+* NaN, from which ngspice's retries started again; at 3 the same runs
+* finished (note on Newton iterates gone to NaN). KLU stopped 2 of 41 cal
+* runs at the BIASOK edge, and is not used.
+.options method=gear reltol=1e-3 xtrtol=3
 
 * IP and load
 Xdut    VDD 0 VDDL SHP SHN REF OUT CLK DONE C0 C1 C2 C3 C4 C5  pyrsense

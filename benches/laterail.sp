@@ -30,7 +30,7 @@ Rshn    SHNS  SHN   1
 
 .control
 set num_threads=1
-tran 200n 118u 0 20n
+tran 200n 118u 0 200n
 
 * the search must wait for the rail
 meas tran t_search  when v(xdut.shifth)=1.5 rise=1

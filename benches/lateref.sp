@@ -34,14 +34,7 @@ Rshn    SHNS  SHN   1
 
 .control
 set num_threads=1
-* xtrtol 3 here, not the decks' 5 (a later .options line would not
-* override the include's). On this ramp the comparators are strobed
-* through many cycles at low VDD; at 5, the rail comparator's StrongARM
-* at typ regenerated over steps that had grown to 4.65 ns at 127.05 us and
-* its Newton iterates ran to NaN, as at 171.05 us with 7 (note on Newton
-* iterates gone to NaN). With 3 all three corners finished.
-option xtrtol=3
-tran 500n 323.33u 0 20n
+tran 500n 323.33u 0 200n
 
 * DONE must wait for the reference and for VDD above the SUPOK threshold
 meas tran t_done   when v(done)=0.6 rise=1

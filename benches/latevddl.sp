@@ -33,7 +33,7 @@ Rshn    SHNS  SHN   1
 .control
 set num_threads=1
 alter @vvddl[pwl] = [ 0 0 30u 0 32u $&vddl_final ]
-tran 200n 96u 0 20n
+tran 200n 96u 0 200n
 
 * VDD current with VDDL absent, after the bias has settled
 meas tran i_absent  avg i(Vvdd) from=25u to=30u

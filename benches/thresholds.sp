@@ -18,16 +18,17 @@ Rref    REF0  REF  1k
 * are written out in the sources because a .param derived from ref would
 * keep the deck's own value of ref when a row sets another.
 
-* VDD ramps across REF x 40/7 +- 25 mV, then settles at the corner supply.
+* VDD ramps across REF x 40/7 +- 15 mV, then settles at the corner supply.
 * In the 21 runs of `signoff sim` of this bench on commit 1d49ef8, with
-* +-40 mV windows, SUPOK rose 6.7 mV below to 7.4 mV above the ideal trip.
-Vdd0    VDD0  0    PWL(0 0 5u {ref*40/7-0.025} 20u {ref*40/7-0.025} 120u {ref*40/7+0.025} 125u {vdd})
+* +-40 mV windows, SUPOK rose 6.7 mV below to 7.4 mV above the ideal trip,
+* so the window is twice the widest of them.
+Vdd0    VDD0  0    PWL(0 0 5u {ref*40/7-0.015} 20u {ref*40/7-0.015} 80u {ref*40/7+0.015} 85u {vdd})
 Rdd     VDD0  VDD  10
 Vddl    VDDL  0    {vlogic}
 
-* SHP holds 1.2 V, then ramps across REF x 2 +- 10 mV. In the same runs
+* SHP holds 1.2 V, then ramps across REF x 2 +- 8 mV. In the same runs
 * SHPOK rose 1.5 mV to 3.5 mV above the ideal trip.
-Vshp0   SHP0  0    PWL(0 1.2 130u 1.2 135u {ref*2-0.01} 140u {ref*2-0.01} 180u {ref*2+0.01} 185u 1.2)
+Vshp0   SHP0  0    PWL(0 1.2 90u 1.2 95u {ref*2-0.008} 100u {ref*2-0.008} 132u {ref*2+0.008} 137u 1.2)
 Rshp    SHP0  SHP  10
 
 * 250 kHz strobe from the logic supply, shifted up as on the chip
@@ -57,11 +58,11 @@ Cshp    SHPOK 0   10f
 .control
 set num_threads=1
 save v(VDD) v(SHP) v(SUPOK) v(SHPOK)
-tran 20n 180u
+tran 20n 132u
 
-meas tran t_supok when v(SUPOK)=1.5 rise=1 from=20u to=120u
+meas tran t_supok when v(SUPOK)=1.5 rise=1 from=20u to=80u
 meas tran supok_v find v(VDD) at=t_supok
-meas tran t_shpok when v(SHPOK)=1.5 rise=1 from=140u to=180u
+meas tran t_shpok when v(SHPOK)=1.5 rise=1 from=100u to=132u
 meas tran shpok_v find v(SHP) at=t_shpok
 .endc
 .end

@@ -32,7 +32,7 @@ Rshn    SHNS  SHN   1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 200n 210u 0 20n
+tran 200n 210u 0 200n
 
 meas tran t_done when v(done)=0.6 rise=1
 let done_us = t_done * 1e6

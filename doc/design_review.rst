@@ -162,7 +162,8 @@ severity given, the fix now in the circuit and the run that covers it.
        reltol 1e-3 with a 50 ns step limit, because one run of the
        validation batch still stopped at the BIASOK edge under second
        order. First order made ngspice write past a state vector, so the
-       decks now run second-order Gear with a 20 ns step limit, and the
+       decks went to second-order Gear with a 20 ns step limit (dropped
+       since, W6), and the
        benches' logic supply has 10 pF of decoupling (note on CI run
        time).
      - every whole-IP bench at every corner and sample in CI
@@ -280,7 +281,8 @@ they measure. Each keeps its failing case, severity, fix and covering run.
      - Magic gave each of the core's 705 fingers as a device of its own.
        The whole-IP runs now simulate its netlist with parallel fingers
        joined (57 devices), under second-order Gear with a 20 ns step
-       limit, so a cal run takes about 50 s with eight at once and
+       limit (dropped since, W6), so a cal run took about 50 s with eight
+       at once and
        `.ci/run` on a clean clone of commit 1019244 took 20 min 42 s
        (note on CI run time and the fingers of the extracted core).
      - the wall time of each `.ci/run` (README, section 2)
@@ -384,6 +386,14 @@ finding keeps its failing case, severity, fix and covering run.
        and BIASOK. Each now has a 0.1 pF plate, DETB and RDB have theirs
        again, and the logic supply detector takes BIASOK through a 60 ns
        RC (same note, and note on the logic supply detector's trip).
+       With these the decks dropped their 20 ns step limit. At xtrtol 5,
+       steps grown to 55 ns while the up-shifters settle their power-up
+       state near VDD 0.7 V still ran to NaN in 2 of 63 cal runs; at
+       xtrtol 3 the steps stay short there, and every whole-IP run of the
+       sign-off draw finished (same note). The logic's input bridges
+       answer in 1 ps, so that a rejected step seldom ends before an
+       event the logic model has taken (note on CI run time).
      - startup bench at 1 us and 1 ms ramps (bias_ok_edges,
        reference_ok_edges), refok bench (reference_ok_hysteresis), every
-       whole-IP run of ``.ci/run`` at a 20 ns step limit with xtrtol 5
+       whole-IP run of ``.ci/run`` with no step limit below the decks'
+       200 ns output step, at xtrtol 3

@@ -320,3 +320,74 @@ CPU time: the 63 cal runs, the 21 thresholds runs at their 20 ns limit,
 three model runs and the faults' reruns. A longer step limit would cut
 the whole-IP runs by about a third more (table above), once the power-up
 edges converge under it at every sample.
+
+Without the step limit (December 27)
+------------------------------------
+
+The nominal cal deck at typ of commit b50cc1e, rerun with its time points
+written out, took 6,365 accepted points and 23,474 Newton iterations. Per
+2 us of record it took 113 points before the logic's release, 100 of them
+at the 20 ns limit, and about 180 after it. The same deck with the limit
+at the 200 ns output step (xtrtol 5 still) took 3,292 points and 17,214
+iterations: about
+27 points per 2 us before the release and 100 after it, each clock edge
+about 90 points (the logic's strobe through its buffer and up-shifter in
+steps of 20 ps to 40 ps, the comparators' reset or regeneration in steps
+of 0.1 ns to 1 ns, then some 20 steps growing back to 100 ns while the
+preamplifiers' loads and the strobe RC settle). perf, sampling the
+first 34 us of the same deck, put 46 % of the samples in PSP103's
+evaluation and 13 % more in the maths library's pow, log and exp; the deck
+has 465 PSP103 instances, 140 of them in the ten up-shifters.
+
+Each batch below is `signoff sim` of the whole-IP benches over the
+sign-off draw (78 runs), eight at once, on a copy of the checkout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Settings
+     - Outcome
+   * - no limit, xtrtol 5
+     - 3 stops: cal typ samples 18 and 2 at 3.98 us and 4.68 us, latevddl
+       slow_cold at 31.82 us (note on Newton iterates gone to NaN); cal
+       runs 68 s each on average
+   * - no limit, xtrtol 3
+     - every run finished in ngspice, but cal typ sample 8 ended at
+       61.0028 us on the logic model's "time reversal"
+   * - no limit, xtrtol 3, input bridges at 1 ps
+     - every run finished, with every row met
+   * - the same, with the cal record ending 16.2 us after DONE, and the
+       thresholds bench (21 runs) with shorter windows
+     - every run finished, with every row met (99 runs)
+   * - the same, with chgtol 1e-13
+     - stopped by hand after 16 of the first 46 cal runs had stopped, most
+       at VDD 0.6 V to 0.8 V and two during the search at 39.03 us; on
+       its own the nominal run had taken 10,802 iterations against 18,449
+
+The time reversal: d_cosim runs the Icarus model forward to each input
+event it is handed, and cannot take it back. In sample 8 the model had
+been run to 61.002821 us, 100 ps after the time point at which the clock
+buffer's output crossed, and ngspice then rejected a step and handed it
+an event at 61.0028015 us; the shim stopped the run. The input bridges
+(adc_bridge) now answer 1 ps after the crossing point, so that a
+rejected step must end within 1 ps of it to do the same.
+
+The cal record now ends 16.2 us after DONE instead of at 78.2 us: a node
+TIMER counts 1 V per us from DONE's rise, the drop steps from 50 mV to
+0 mV at 2 us to 3 us and to 100 mV at 9 us to 10 us on it, each window is
+one clock period from 2 us after an edge as before, and `stop when` ends
+the run at 16.2 us. The nominal run at typ then took 18,449 iterations
+(20,849 with the fixed record). Its offset after trim read 0.05087 mV
+against 0.05057 mV and its error at 100 mV -0.9191 mV against -0.9171 mV
+in the run of commit b50cc1e. A DONE later than 70 us, 50 us after VDD
+reaches 3.0 V, puts the windows outside the 90 us record, so that run's
+measures fail rather than read the wrong part of it.
+
+Tried and given up: the trimstep bench swept all 64 codes in one DC
+sweep instead of seven operating points, each of which needs gmin
+stepping from scratch; it gave the same figures to the digits printed
+but took 88,284 iterations against 7,511, because each code's point
+needed stepping again. `.options noopiter` cut the seven points to 6,803
+iterations; it was not adopted. A 300 ps edge on the logic's output
+bridges left the cal run's iterations where they were (18,877).

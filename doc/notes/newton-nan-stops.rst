@@ -254,3 +254,29 @@ sign-off draw finished, but lateref at typ stopped at 127.05 us: on a
 xtrtol 3 in its own control section (a second .options line does not
 override the first); with 3, lateref finished at all three corners
 (488 s each, six runs at once).
+
+Without the step limit
+----------------------
+
+The decks were then run without a step limit below their 200 ns output
+step (`signoff sim` of the whole-IP benches, sign-off draw, eight at
+once). At xtrtol 5 three of 78 runs stopped: cal typ sample 18 at
+3.979 us and typ sample 2 at 4.683 us, with VDD at 0.66 V and 0.77 V,
+and latevddl slow_cold at 31.82 us as VDDL rose. Sample 18 was traced
+under gdb. The step after 3.978722 us was 55 ns long, grown from 35 ns
+while TH3, the up-shifter output of trim bit 3, was falling from 0.47 V
+to 0.25 V (the shifters' latches settle their power-up state there).
+Iteration 1 put TH3 at -0.35 V, iteration 4 the DAC's drain nodes in the
+core at 3.0 V to 3.8 V with VDD at 0.67 V, and by iteration 10 they stood
+at hundreds of volts; 3476 unknowns were NaN at iteration 65. Each of
+the 13 retries, from 6.9 ns down to 2e-18 s, began from that NaN
+iterate (its first iteration read NaN everywhere), because ngspice starts
+a retried step from the last iterate of the failed one. The failed step
+ran 100 iterations; as found before, itl4 leaves that limit at 100.
+
+The same two cal folders at xtrtol 1 and at xtrtol 3, with no step limit,
+went past 6 us: with the tighter tolerance the steps do not grow while
+the shifters settle. At xtrtol 3 every run of the next batch of the 78
+finished in ngspice, but cal typ sample 8 ended at 61.0028 us on the
+logic model's "time reversal" (note on CI run time). The decks now run at
+xtrtol 3 with no step limit below 200 ns.

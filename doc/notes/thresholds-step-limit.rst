@@ -35,3 +35,27 @@ The bench keeps its 20 ns step limit, and the runs are made shorter by
 the ramps instead, which cross only a window around each ideal trip. One
 run has stopped under the 20 ns limit since, for another cause (note on
 the thresholds bench strobe).
+
+Without a step limit
+--------------------
+
+When the whole-IP decks dropped their step limit (note on CI run time),
+the thresholds bench was tried the same way, on nominal devices at typ
+with REF at 0.495 V, one setting at a time. Every variant stopped on a
+clock edge of the strobe with "timestep too small": a 200 ns limit at
+23 us (trtol 3 and 1) and at 31 us (trtol 7), 100 ns at 75 us and 50 ns
+at 63 us (trtol 3), and 200 ns with 100 fF on CK at 23 us. Traced under
+gdb at 200 ns and trtol 3, the step that left the breakpoint at 23 us was
+20 ns long, a tenth of the step before it, where a breakpoint at the end
+of the 5 ns edge would have cut it to 0.5 ns; the whole edge of CK fell
+inside that one step, and the level shifter's internal nodes ran to tens
+of volts from the second iteration. A small deck with the same pulse
+source, the same PWL supply source and the same options kept its
+breakpoint at 23.005 us, so the cause in the bench was not found. The
+clock was then passed through an adc_bridge and a dac_bridge with 100 ps
+edges, as the logic's outputs are in the IP, into the shifter directly
+(stopped at the first edge, 19.0036 us), and through the logic supply's
+buffer as in the IP (stopped at 23.02 us); the pulse source through that
+buffer alone stopped at 23 us. The bench keeps its 20 ns
+limit; its record was shortened instead, to windows of +-15 mV of VDD and
++-8 mV of SHP, twice the widest trips seen, in 132 us instead of 180 us.
