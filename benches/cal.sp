@@ -37,9 +37,10 @@ Rshn    SHNS  SHN   1
 
 .control
 set num_threads=1
-* The record ends 16.2 us after DONE. A DONE later than 70 us, 50 us after
-* VDD reaches 3.0 V, leaves the windows outside the record, and their
-* measures fail.
+* The record ends 16.2 us after DONE. It holds the windows of a DONE up to
+* 73.8 us, past the 70 us (50 us after VDD reaches 3.0 V) at which DONE
+* misses its row; a later DONE leaves them outside it, and their measures
+* fail.
 stop when v(timer) > 16.2
 tran 200n 90u 0 200n
 

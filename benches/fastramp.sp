@@ -22,17 +22,27 @@ Cref    REF   0     2p
 
 * core rail and shunt
 * The drop is 50 mV until after DONE, so a calibration that still sees SHN
-* would trim the drop away. Its steps have 2 us edges.
+* would trim the drop away. As in the cal bench, it steps to 0 mV from 2 us
+* after DONE and to 100 mV from 9 us after DONE, with 1 us edges, each
+* figure is the mean over one clock period from 2 us after an edge, and
+* TIMER, counting 1 V per us from DONE's rise, ends the record 16.2 us
+* after DONE.
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 56u 50m 58u 0 68u 0 70u 100m)
+Btimer  0     TIMER I = 1u * (v(DONE) > 0.6 ? 1 : 0)
+Ctimer  TIMER 0     1p
+Rtimer  TIMER 0     100G
+Bdrop   SHP   SHNS  V = 50m * (1 - max(0, min(1, v(TIMER) - 2))) + 100m * max(0, min(1, v(TIMER) - 9))
 Rshn    SHNS  SHN   1
 
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)
-+ v(xdut.biasb) v(xdut.refb)
++ v(xdut.biasb) v(xdut.refb) v(TIMER)
 
 .control
 set num_threads=1
+* A DONE later than 63.8 us leaves the windows outside the record, and
+* their measures fail.
+stop when v(timer) > 16.2
 tran 200n 80u 0 200n
 
 * timing
@@ -44,37 +54,38 @@ meas tran t_refok   when v(xdut.refb)=0.5 rise=1
 let done_us = (t_done - t_vdd30) * 1e6
 let biasok_us = (t_biasok - t_vdd30) * 1e6
 let refok_us = (t_refok - t_vdd30) * 1e6
-let done_early = t_done lt 55u
 
 * offset before trim, just ahead of the search
 meas tran out_pre   find v(out) when v(xdut.shifth)=1.5 rise=1
 meas tran ref_pre   find v(ref) when v(xdut.shifth)=1.5 rise=1
 let offset_pre_mv = (out_pre - ref_pre) / 20 * 1000
 
+* windows of one clock period, 2 us after each edge of the drop
+let zero_from = t_done + 5u
+let zero_to   = t_done + 9u
+let full_from = t_done + 12u
+let full_to   = t_done + 16u
+
 * offset after trim, drop at 0 mV
-meas tran out_zero  avg v(out) from=62u to=67.5u
-meas tran ref_zero  avg v(ref) from=62u to=67.5u
-meas tran shp_zero  avg v(shp) from=62u to=67.5u
-meas tran shn_zero  avg v(shn) from=62u to=67.5u
+meas tran out_zero  avg v(out) from=$&zero_from to=$&zero_to
+meas tran ref_zero  avg v(ref) from=$&zero_from to=$&zero_to
+meas tran shp_zero  avg v(shp) from=$&zero_from to=$&zero_to
+meas tran shn_zero  avg v(shn) from=$&zero_from to=$&zero_to
 let offset_post_mv = ((out_zero - ref_zero) / 20 - (shp_zero - shn_zero)) * 1000
 
 * error at 100 mV
-meas tran out_full  avg v(out) from=74u to=79.5u
-meas tran ref_full  avg v(ref) from=74u to=79.5u
-meas tran shp_full  avg v(shp) from=74u to=79.5u
-meas tran shn_full  avg v(shn) from=74u to=79.5u
+meas tran out_full  avg v(out) from=$&full_from to=$&full_to
+meas tran ref_full  avg v(ref) from=$&full_from to=$&full_to
+meas tran shp_full  avg v(shp) from=$&full_from to=$&full_to
+meas tran shn_full  avg v(shn) from=$&full_from to=$&full_to
 let error_mv = (out_full - ref_full - 20 * (shp_full - shn_full)) * 1000
 
 echo "biasok_us = $&biasok_us"
 echo "refok_us = $&refok_us"
 echo "offset_pre_mv = $&offset_pre_mv"
 echo "done_us = $&done_us"
-
-* DONE after the drop step would void the offset and error points
-if done_early
-  echo "offset_post_mv = $&offset_post_mv"
-  echo "error_mv = $&error_mv"
-end
+echo "offset_post_mv = $&offset_post_mv"
+echo "error_mv = $&error_mv"
 .endc
 
 .end

@@ -24,31 +24,33 @@ Rref    REFS  REF   1k
 Cref    REF   0     {cref}
 .param cref=3n
 
-* core rail and shunt, 50 mV during calibration, then 0 mV with a 2 us edge
+* core rail and shunt, 50 mV during calibration, then 0 mV with a 1 us edge
+* 2 us after VDD reaches the corner supply; the offset is the mean over one
+* clock period from 2 us after the edge, as in the cal bench
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Vdrop   SHP   SHNS  pwl(0 50m 303.33u 50m 305.33u 0)
+Vdrop   SHP   SHNS  pwl(0 50m 265.33u 50m 266.33u 0)
 Rshn    SHNS  SHN   1
 
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE)
 
 .control
 set num_threads=1
-tran 500n 323.33u 0 200n
+tran 500n 272.53u 0 200n
 
 * DONE must wait for the reference and for VDD above the SUPOK threshold
 meas tran t_done   when v(done)=0.6 rise=1
 meas tran done_vdd find v(vdd) when v(done)=0.6 rise=1
 
 * offset after trim, drop at 0 mV
-meas tran out_zero avg v(out) from=315.33u to=321.33u
-meas tran ref_zero avg v(ref) from=315.33u to=321.33u
-meas tran shp_zero avg v(shp) from=315.33u to=321.33u
-meas tran shn_zero avg v(shn) from=315.33u to=321.33u
+meas tran out_zero avg v(out) from=268.33u to=272.33u
+meas tran ref_zero avg v(ref) from=268.33u to=272.33u
+meas tran shp_zero avg v(shp) from=268.33u to=272.33u
+meas tran shn_zero avg v(shn) from=268.33u to=272.33u
 let offset_post_mv = ((out_zero - ref_zero) / 20 - (shp_zero - shn_zero)) * 1000
 
 echo "done_vdd = $&done_vdd"
-if t_done lt 302.33u
+if t_done lt 265.33u
   echo "offset_post_mv = $&offset_post_mv"
 end
 .endc

@@ -380,9 +380,21 @@ one clock period from 2 us after an edge as before, and `stop when` ends
 the run at 16.2 us. The nominal run at typ then took 18,449 iterations
 (20,849 with the fixed record). Its offset after trim read 0.05087 mV
 against 0.05057 mV and its error at 100 mV -0.9191 mV against -0.9171 mV
-in the run of commit b50cc1e. A DONE later than 70 us, 50 us after VDD
-reaches 3.0 V, puts the windows outside the 90 us record, so that run's
-measures fail rather than read the wrong part of it.
+in the run of commit b50cc1e. A DONE later than 73.8 us, past the 70 us
+at which it misses its row, puts the windows outside the 90 us record, so
+that run's measures fail rather than read the wrong part of it.
+
+The fastramp bench ends its record the same way, and the lateref bench
+steps its drop 2 us after VDD reaches the corner supply instead of 40 us
+after, reading the offset over one clock period from 2 us after a 1 us
+edge; its record is 272.53 us instead of 323.33 us. A profile of the
+lateref run at typ had shown 16,197 points, some 1,270 per 20 us from the
+logic's release at 95 us on (its comparators strobed on every clock), and
+5,200 of them after DONE at 237 us. In `signoff sim` of both benches at
+the three corners (six at once) lateref took 287 s at most and fastramp
+78 s, against 426 s and 150 s in the 99-run batch above (eight at once); the offsets read 0.051 mV to 0.059 mV in
+both, against 0.055 mV to 0.062 mV before, DONE came at the same instants
+and VDD at DONE was 2.951 V as before.
 
 Tried and given up: the trimstep bench swept all 64 codes in one DC
 sweep instead of seven operating points, each of which needs gmin
