@@ -27,7 +27,7 @@ Vclk    CLKS  0     pulse(0 {vlogic} {clock_delay} 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
 * Second-order Gear at reltol 1e-3 and xtrtol 3, and no step limit below
-* the decks' 200 ns output step. First order makes ngspice 45 write past a
+* the decks' 200 ns output step (latevddl keeps 20 ns). First order makes ngspice 45 write past a
 * state vector when event-driven instances are present (note on CI run
 * time). XSPICE sets trtol to 1 when A devices are present. Under the
 * former 20 ns limit, xtrtol 5 took the nominal cal run at typ to 26,805

@@ -33,7 +33,12 @@ Rshn    SHNS  SHN   1
 .control
 set num_threads=1
 alter @vvddl[pwl] = [ 0 0 30u 0 32u $&vddl_final ]
-tran 200n 96u 0 200n
+* This deck keeps a 20 ns step limit. Without it, the planted fault that
+* takes the logic's VDDLOK input from VDD stopped this deck at typ at
+* 3.956 us, with VDD at 0.65 V, where the shifters settle their power-up
+* state (sign-off run of commit f70274f; note on Newton iterates gone to
+* NaN).
+tran 200n 96u 0 20n
 
 * VDD current with VDDL absent, after the bias has settled
 meas tran i_absent  avg i(Vvdd) from=25u to=30u

@@ -280,3 +280,20 @@ the shifters settle. At xtrtol 3 every run of the next batch of the 78
 finished in ngspice, but cal typ sample 8 ended at 61.0028 us on the
 logic model's "time reversal" (note on CI run time). The decks now run at
 xtrtol 3 with no step limit below 200 ns.
+
+In the sign-off run of commit f70274f each of the specification's 79
+whole-IP runs finished, but the planted fault that takes the logic's VDDLOK input from
+VDD stopped its latevddl run at typ at 3.956 us, with VDD at 0.65 V, so
+signoff could not show the fault caught and the run failed. The stop lies
+in the same region as those above, where the shifters settle their
+power-up state, so the cause is not gone: at xtrtol 3 without a step
+limit it was met in 1 of the 82 whole-IP runs of that sign-off run (the
+fault reruns latevddl at three corners), and in none of the 78 of the
+`signoff sim` batch before it. The latevddl deck, which the
+fault reruns, went back to a 20 ns step limit; its three runs and the
+fault's three then finished, the fault failing its DONE time and offset
+rows at every corner (DONE 0.50 us to 0.14 us before VDDL reached 1.08 V,
+offsets -12.4 mV to -12.1 mV). The other decks keep no limit. A power-up
+that holds the shifters' latches in their reset state from the lowest
+VDD, with no regeneration as they settle, would remove the event; it was
+not tried.
