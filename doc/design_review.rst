@@ -390,10 +390,12 @@ finding keeps its failing case, severity, fix and covering run.
        steps grown to 55 ns while the up-shifters settle their power-up
        state near VDD 0.7 V still ran to NaN in 2 of 63 cal runs; at
        xtrtol 3 the steps stay short there, and every whole-IP run of the
-       sign-off draw finished (same note). The logic's input bridges
+       sign-off draw finished, but a planted fault's latevddl run still
+       stopped there, so that deck keeps a 20 ns limit (same note). The
+       logic's input bridges
        answer in 1 ps, so that a rejected step seldom ends before an
        event the logic model has taken (note on CI run time).
      - startup bench at 1 us and 1 ms ramps (bias_ok_edges,
        reference_ok_edges), refok bench (reference_ok_hysteresis), every
-       whole-IP run of ``.ci/run`` with no step limit below the decks'
-       200 ns output step, at xtrtol 3
+       whole-IP run of ``.ci/run`` at xtrtol 3, with no step limit below
+       the decks' 200 ns output step (latevddl and its fault at 20 ns)

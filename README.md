@@ -134,8 +134,9 @@ The drawn core (op-amp and trim DAC) is 363.7 um by 124.5 um. Every DAC
 bit's centroid lies on the array's centre, as `make layout` reads back
 from the GDS. The whole-IP runs simulate the core's extracted netlist with
 parallel fingers joined (layout/merge.py), under second-order Gear with a
-20 ns step limit and a truncation tolerance of 5 (notes on CI run time,
-on detector hysteresis and on Newton iterates gone to NaN).
+truncation tolerance of 3 and no step limit below the decks' 200 ns output
+step (notes on CI run time, on detector hysteresis and on Newton iterates
+gone to NaN).
 
 ### 2.1 Runs outside CI
 
@@ -150,7 +151,7 @@ the trim step's spread (note on the trim step spread).
 commit 1019244, before the bias, the trim reference, the detectors, the
 comparators' output latch and the level shifters changed, and were not
 rerun on this circuit. Their figures, in the previous revision of this
-file, do not describe it. The late-reference record is now 323 us long,
+file, do not describe it. The late-reference record is now 272.53 us long,
 and `make lateref-slow` (REF rising with a 100 us time constant) has not
 been run on it. At fast_hot, where REF reaches REFOK's trip about 230 us
 after its release, that record ends before the search can finish.
