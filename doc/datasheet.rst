@@ -145,7 +145,7 @@ up-shifter is held at the calibration logic's reset values, so the trim
 DAC sits at mid-code with CAL high and every comparator is held in reset.
 DONE and CODE[5:0] are then at 0 V and OUT rests near REF, and VDD draws
 no more than its calibration current (at most 271.9 uA at fast_hot in the
-latevddl bench of the sign-off run of commit 729c85b). VDDLOK joins BIASOK
+latevddl bench of the sign-off run of commit f92bfdc). VDDLOK joins BIASOK
 and REFOK in the logic's reset, so the logic is reset after it is powered,
 and a full search runs before DONE rises, within 34 us of VDDL reaching
 1.08 V (33.37 us at most in the same run).
@@ -169,7 +169,7 @@ limits of the specification and the project's own rows. Min and max are
 taken over the three corners and, for the rows with mismatch, over every
 sample. Typ is the value at the typical corner, or the median of its
 samples. The table was generated from the sign-off run that `.ci/run` made
-on a clean clone of commit 729c85b with an empty HOME, and every transistor
+on a clean clone of commit f92bfdc with an empty HOME, and every transistor
 figure in it comes from the extracted core with the rest of the IP as
 schematic. The model rows come from the model bench of the same run. Every
 run of it finished; it ended SIGNOFF OPEN, on the trim step and the range

@@ -403,3 +403,37 @@ but took 88,284 iterations against 7,511, because each code's point
 needed stepping again. `.options noopiter` cut the seven points to 6,803
 iterations; it was not adopted. A 300 ps edge on the logic's output
 bridges left the cal run's iterations where they were (18,877).
+
+Result of December 27
+---------------------
+
+`.ci/run` on a clean clone of commit f70274f with an empty HOME, nothing
+else running, took 37 min 46 s and 12,784 s of CPU (213 min) and failed:
+the planted fault that takes the logic's VDDLOK input from VDD stopped
+its latevddl run at typ in ngspice at VDD 0.65 V (note on Newton iterates
+gone to NaN), so signoff could not show it caught. With the latevddl deck
+at 20 ns again, `.ci/run` on a clean clone of commit f92bfdc exited 0 in
+35 min 40 s of wall time and 12,229 s of user and 58 s of system time
+(205 min): the specification's part 1445 s, the faults 498 s. The core's
+configuration ended SIGNOFF PASS, pyrsense SIGNOFF OPEN on the pending
+trim rows and their fault. Against the run of commit b50cc1e (41 min 8 s,
+248 min) that is 13 % less wall time and 17 % less CPU time, and 66 % of
+the review's 312 min for commit 012ea8c on its machine, not the half that
+issue 12 asks; 35 min 40 s is not 30.
+
+The run folders of that run give, eight at once: the 63 cal runs 5,019 s
+in all (89 s at most), thresholds 1,163 s, lateref 800 s, trimstep 498 s
+and as much again in its fault, refok 458 s, laterail 442 s, latevddl
+337 s, typ 281 s. Run four at once on this machine with nothing else, one
+cal run at typ took 106.4 s of user time on commit 012ea8c and 91.5 s on
+commit f70274f (whose cal and lateref decks f92bfdc keeps), and one
+lateref run at typ 626.1 s and 271.4 s. The same pair on commit b50cc1e,
+in a batch of four run earlier the same day, took 94.8 s and 386.7 s
+against 89.3 s and 527.9 s on 012ea8c, so a run's time moves by some 20 %
+from batch to batch here.
+
+What is left is mostly the clocked edges: every whole-IP run spends most
+of its points on the strobe edges after the logic's release, about 90
+points each, where PSP103's evaluation of 465 devices sets the cost of an
+iteration. A looser charge tolerance cut them by 40 % but stopped runs
+(table above).

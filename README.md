@@ -58,29 +58,33 @@ analog/.
 
 ## 2 Results
 
-The last sign-off run, `.ci/run` on a clean clone of commit 729c85b with
-an empty HOME, exited 0 in 40 min 18 s of wall time and 13,600 s (227 min)
+The last sign-off run, `.ci/run` on a clean clone of commit f92bfdc with
+an empty HOME, exited 0 in 35 min 40 s of wall time and 12,288 s (205 min)
 of CPU time (user and system of `time`) on this machine's eight cores, with
 nothing else running. Every whole-IP run of it finished. The core's
 configuration ended SIGNOFF PASS; pyrsense ended SIGNOFF OPEN, on the two
 trim rows of signoff/pending (three recorded attempts, note on the trim
 step spread) and on the planted fault that their row must catch. Over the
-63 cal runs the offset after calibration is -0.213 mV to +0.229 mV and
+63 cal runs the offset after calibration is -0.212 mV to +0.230 mV and
 DONE comes at most 37.00 us after VDD reaches 3.0 V.
 
-The run before it, on commit 8b5ca00, took 63 min 45 s and 428 min of
-CPU. The whole-IP decks now run XSPICE's truncation tolerance at 5 rather
-than 1 (lateref at 3), the cal and thresholds records are shorter, and the
-nodes from which the power-up edges sent Newton iterates to NaN have
-plates of their own (notes on CI run time and on Newton iterates gone to
-NaN). The run still misses issue 12's bounds of 30 minutes of wall time
-and half the CPU time of the review's run of commit 012ea8c (64 min 29 s
-and 312 min on its machine; 156 min would be half): it used 73 % of that
-CPU time. Longer step limits stopped runs at the power-up edges and were
-not adopted.
+The whole-IP decks have no step limit below their 200 ns output step, at
+XSPICE's truncation tolerance of 3 (the late logic supply deck keeps
+20 ns, after its planted fault stopped in ngspice without it), the
+logic's input bridges answer in 1 ps, the cal and fastramp records end
+16.2 us after DONE, the lateref drop steps 2 us after VDD settles, and the
+thresholds bench crosses narrower windows (notes on CI run time, on
+Newton iterates gone to NaN and on the thresholds bench under a 100 ns
+step limit). The run of commit b50cc1e before these took 41 min 8 s and
+14,875 s (248 min). The run still misses issue 12's bounds of 30 minutes
+of wall time and half the CPU time of the review's run of commit 012ea8c
+(64 min 29 s and 312 min on its machine; 156 min would be half). Run four
+at once on this machine, one cal run at typ took 106.4 s of user time on
+commit 012ea8c and 91.5 s on commit f70274f, and one lateref run at typ
+626.1 s and 271.4 s.
 
 The table below gives the worst figure of each other row from the run of
-commit 729c85b,
+commit f92bfdc,
 with the core extracted from its layout and the rest of the IP as
 schematic with junction areas and estimated wire loads. The datasheet
 gives the least, typical and greatest value of every row from the same
@@ -88,17 +92,17 @@ run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| offset after calibration | ±0.5 mV | -0.213 mV to 0.229 mV | slow_cold sample 15, typ sample 12 | met |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.00 us | slow_cold sample 9 | met |
+| offset after calibration | ±0.5 mV | -0.212 mV to 0.230 mV | slow_cold sample 15, typ sample 12 | met |
+| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.00 us | slow_cold sample 12 | met |
 | DONE after a 1 us ramp, slowest clock phase (own row) | ≤ 50 us | 42.65 us | slow_cold | met |
-| offset after a 1 us ramp (own row) | ±0.5 mV | 0.061 mV | fast_hot | met |
+| offset after a 1 us ramp (own row) | ±0.5 mV | 0.059 mV | fast_hot | met |
 | rising slew, follower | ≥ 5 V/us | 7.11 V/us | slow_cold | met |
 | falling slew, follower | ≥ 5 V/us | 7.91 V/us | slow_cold | met |
 | fall over rise slew | 0.8 to 1.25 | 1.115 | typ | met |
 | settling, 1 V step to 1 % | ≤ 2 us | 0.88 us | slow_cold | met |
 | phase margin, op-amp loop | ≥ 60 deg | 71.3 deg | fast_hot | met |
 | phase margin, trim reference | ≥ 60 deg | 65.5 deg | slow_cold | met |
-| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.64 us | slow_cold, 1 us ramp | met |
+| bias start-up, 1 us and 1 ms ramps | ≤ 10 us | 6.60 us | slow_cold, 1 us ramp | met |
 | rising edges of BIASOK and of REFOK (own rows) | 1 | 1 | every ramp and corner | met |
 | REFOK hysteresis (own row) | ≥ 30 mV | 47 mV | slow_cold sample 20 | met |
 | swing low, VDD 3.0 V | ≤ 0.3 V | 0.266 V | fast_hot | met |
@@ -117,7 +121,7 @@ run.
 | rail threshold (SHPOK), REF 0.5 V and ±1 % | 0.95 V to 1.05 V | 1.012 V | slow_cold, REF 0.505 V | met |
 | REFOK trip, REF 0.5 V and ±1 % (own row) | 0.25 V to 0.48 V | 0.259 V | slow_cold sample 20 | met |
 | VDD at DONE, slow ramp, late REF | ≥ 2.85 V | 2.951 V | fast_hot | met |
-| offset at corner supply, slow ramp, late REF | ±0.5 mV | 0.062 mV | fast_hot | met |
+| offset at corner supply, slow ramp, late REF | ±0.5 mV | 0.059 mV | fast_hot | met |
 | SHP when the search starts, late rail | ≥ 0.95 V | 1.110 V | fast_hot | met |
 | offset, late rail and drop during search | ±0.5 mV | 0.062 mV | fast_hot | met |
 | VDD current while VDDL is absent (own row) | ≤ 300 uA | 271.9 uA | fast_hot | met |
