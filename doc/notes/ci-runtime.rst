@@ -435,5 +435,5 @@ from batch to batch here.
 What is left is mostly the clocked edges: every whole-IP run spends most
 of its points on the strobe edges after the logic's release, about 90
 points each, where PSP103's evaluation of 465 devices sets the cost of an
-iteration. A looser charge tolerance cut them by 40 % but stopped runs
-(table above).
+iteration. A looser charge tolerance (chgtol 1e-13) cut the nominal cal
+run's iterations by 41 % but stopped runs (table above).
