@@ -17,19 +17,11 @@ Vref    REFS  0     0.5
 Rref    REFS  REF   1k
 Cref    REF   0     2p
 
-* core rail and shunt
-* The drop is 50 mV from before VDD rises until DONE, so a calibration that
-* still sees SHN would trim the drop away. It then steps to 0 mV from 2 us
-* after DONE and to 100 mV from 9 us after DONE, with 1 us edges, and each
-* figure is the mean over one clock period from 2 us after an edge
-* (settling row: under 0.9 us to 1 %). TIMER counts 1 V per us from DONE's
-* rise, so the record ends 16.2 us after DONE at every corner and sample.
+* core rail and shunt, the drop stepped from DONE's rise, so that the
+* record ends 16.2 us after DONE at every corner and sample
 Vrail   RAIL  0     1.2
 Rrail   RAIL  SHP   1
-Btimer  0     TIMER I = 1u * (v(DONE) > 0.6 ? 1 : 0)
-Ctimer  TIMER 0     1p
-Rtimer  TIMER 0     100G
-Bdrop   SHP   SHNS  V = 50m * (1 - max(0, min(1, v(TIMER) - 2))) + 100m * max(0, min(1, v(TIMER) - 9))
+.include $ROOT/benches/drop_after_done.inc
 Rshn    SHNS  SHN   1
 
 .save v(VDD) v(REF) v(OUT) v(SHP) v(SHN) v(DONE) v(xdut.shifth)

@@ -27,9 +27,9 @@ Vclk    CLKS  0     pulse(0 {vlogic} {clock_delay} 5n 5n 1.995u 4u)
 Rclk    CLKS  CLK   100
 
 * Second-order Gear at reltol 1e-3 and xtrtol 3, and no step limit below
-* the decks' 200 ns output step (latevddl keeps 20 ns). First order makes ngspice 45 write past a
-* state vector when event-driven instances are present (note on CI run
-* time). XSPICE sets trtol to 1 when A devices are present. Under the
+* the decks' 200 ns output step (latevddl keeps 20 ns). First order makes
+* ngspice 45 write past a state vector when event-driven instances are
+* present (note on CI run time). XSPICE sets trtol to 1 when A devices are present. Under the
 * former 20 ns limit, xtrtol 5 took the nominal cal run at typ to 26,805
 * Newton iterations against 42,215 at 1; without the limit, at xtrtol 3,
 * it takes 20,849. Without the limit at xtrtol 5, 2 of 63 cal runs and 1 of

@@ -163,9 +163,8 @@ severity given, the fix now in the circuit and the run that covers it.
        validation batch still stopped at the BIASOK edge under second
        order. First order made ngspice write past a state vector, so the
        decks went to second-order Gear with a 20 ns step limit (dropped
-       since, W6), and the
-       benches' logic supply has 10 pF of decoupling (note on CI run
-       time).
+       since, W6), and the benches' logic supply has 10 pF of decoupling
+       (note on CI run time).
      - every whole-IP bench at every corner and sample in CI
        (offset_after_cal, cal_done_time, late_reference_*, late_rail_*,
        supply_current, function_typ, function_corners), and `make cal100`
@@ -282,8 +281,8 @@ they measure. Each keeps its failing case, severity, fix and covering run.
        The whole-IP runs now simulate its netlist with parallel fingers
        joined (57 devices), under second-order Gear with a 20 ns step
        limit (dropped since, W6), so a cal run took about 50 s with eight
-       at once and
-       `.ci/run` on a clean clone of commit 1019244 took 20 min 42 s
+       at once and `.ci/run` on a clean clone of commit 1019244 took
+       20 min 42 s
        (note on CI run time and the fingers of the extracted core).
      - the wall time of each `.ci/run` (README, section 2)
 
@@ -392,9 +391,9 @@ finding keeps its failing case, severity, fix and covering run.
        xtrtol 3 the steps stay short there, and every whole-IP run of the
        sign-off draw finished, but a planted fault's latevddl run still
        stopped there, so that deck keeps a 20 ns limit (same note). The
-       logic's input bridges
-       answer in 1 ps, so that a rejected step seldom ends before an
-       event the logic model has taken (note on CI run time).
+       logic's input bridges answer in 1 ps, so that a rejected step
+       seldom ends before an event the logic model has taken (note on CI
+       run time).
      - startup bench at 1 us and 1 ms ramps (bias_ok_edges,
        reference_ok_edges), refok bench (reference_ok_hysteresis), every
        whole-IP run of ``.ci/run`` at xtrtol 3, with no step limit below
