@@ -58,7 +58,7 @@ analog/.
 
 ## 2 Results
 
-The last sign-off run, `.ci/run` on a clean clone of commit f92bfdc with
+The sign-off run that the figures below come from, `.ci/run` on a clean clone of commit f92bfdc with
 an empty HOME, exited 0 in 35 min 40 s of wall time and 12,288 s (205 min)
 of CPU time (user and system of `time`) on this machine's eight cores, with
 nothing else running. Every whole-IP run of it finished. The core's
@@ -87,7 +87,11 @@ of wall time and half the CPU time of the review's run of commit 012ea8c
 (64 min 29 s and 312 min on its machine; 156 min would be half). Run four
 at once on this machine, one cal run at typ took 106.4 s of user time on
 commit 012ea8c and 91.5 s on commit f70274f, and one lateref run at typ
-626.1 s and 271.4 s.
+626.1 s and 271.4 s. The last sign-off run, on a clean clone of commit
+2ffa16c (the same decks, with the drop stepped from DONE taken into one
+include), gave the same figure for every row, exited 0 and took 31 min
+59 s and 11,416 s (190 min) of CPU time; run times here vary from run to
+run, and 32 min is still not 30.
 
 The table below gives the worst figure of each other row from the run of
 commit f92bfdc,
