@@ -208,7 +208,9 @@ The corners of the run are listed in the following table.
 
 .. include:: characteristics.rst
 
-The supply current row is judged at typical only.
+The supply current row is judged at typical only. The first DONE row
+comes from a 20 us VDD ramp with the first clock edge at 1 us. DONE comes
+later on a faster ramp, up to the 1 us ramp row at the slowest clock phase.
 
 5 Transfer and linearity
 ========================

@@ -398,3 +398,9 @@ finding keeps its failing case, severity, fix and covering run.
        reference_ok_edges), refok bench (reference_ok_hysteresis), every
        whole-IP run of ``.ci/run`` at xtrtol 3, with no step limit below
        the decks' 200 ns output step (latevddl and its fault at 20 ns)
+   * - W7
+     - The DONE row named no ramp; its figures hold on the cal bench's
+       20 us ramp, and DONE comes later on faster ramps.
+     - minor
+     - Datasheet and README name the ramp and point to the 1 us ramp row.
+     - cal_done_time, fast_ramp_done_time

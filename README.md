@@ -66,13 +66,14 @@ configuration ended SIGNOFF PASS; pyrsense ended SIGNOFF OPEN, on the two
 trim rows of signoff/pending (three recorded attempts, note on the trim
 step spread) and on the planted fault that their row must catch. Over the
 63 cal runs the offset after calibration is -0.212 mV to +0.230 mV and
-DONE comes at most 37.00 us after VDD reaches 3.0 V. signoff notes that
-in the refok bench at slow_cold sample 8 (at each of its four REF
-settings) the operating point at the start of the rising sweep, REF at
-0.15 V, converged only through ngspice's transient fallback, after gmin
-and source stepping failed; that sample's trip and hysteresis (0.2695 V
-and 53 mV at REF 0.5 V) lie inside their rows, and the cause was not
-looked into.
+DONE comes at most 37.00 us after VDD reaches 3.0 V on the cal bench's
+20 us ramp, and later on a faster ramp, up to the 1 us ramp row of the
+table below. signoff notes that in the refok bench at slow_cold sample 8
+(at each of its four REF settings) the operating point at the start of
+the rising sweep, REF at 0.15 V, converged only through ngspice's
+transient fallback, after gmin and source stepping failed; that sample's
+trip and hysteresis (0.2695 V and 53 mV at REF 0.5 V) lie inside their
+rows, and the cause was not looked into.
 
 The whole-IP decks have no step limit below their 200 ns output step, at
 XSPICE's truncation tolerance of 3 (the late logic supply deck keeps
@@ -103,7 +104,7 @@ run.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | offset after calibration | ±0.5 mV | -0.212 mV to 0.230 mV | slow_cold sample 15, typ sample 12 | met |
-| DONE after VDD reaches 3.0 V | ≤ 50 us | 37.00 us | slow_cold sample 12 | met |
+| DONE after VDD reaches 3.0 V, 20 us ramp | ≤ 50 us | 37.00 us | slow_cold sample 12 | met |
 | DONE after a 1 us ramp, slowest clock phase (own row) | ≤ 50 us | 42.65 us | slow_cold | met |
 | offset after a 1 us ramp (own row) | ±0.5 mV | 0.059 mV | fast_hot | met |
 | rising slew, follower | ≥ 5 V/us | 7.11 V/us | slow_cold | met |
