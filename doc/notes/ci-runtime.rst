@@ -311,7 +311,7 @@ of user and 65 s of system time (227 min), against 63 min 45 s and
 428 min for commit 8b5ca00. The specification's part took 1652 s and the
 faults 554 s. Every whole-IP run finished. That is 73 % of the CPU time of
 the review's run of commit 012ea8c (312 min on its machine), not the half
-that issue 12 asks, and 40 min of wall time, not 30. Before it, the
+that the CI bound asks, and 40 min of wall time, not 30. Before it, the
 whole-IP benches of the sign-off draw (79 runs) were run with `signoff
 sim`, eight at once, on every setting that was tried (note on Newton
 iterates gone to NaN); at 20 ns with xtrtol 5 and the final circuit only
@@ -419,7 +419,7 @@ configuration ended SIGNOFF PASS, pyrsense SIGNOFF OPEN on the pending
 trim rows and their fault. Against the run of commit b50cc1e (41 min 8 s,
 248 min) that is 13 % less wall time and 17 % less CPU time, and 66 % of
 the review's 312 min for commit 012ea8c on its machine, not the half that
-issue 12 asks; 35 min 40 s is not 30.
+the CI bound asks; 35 min 40 s is not 30.
 
 The run folders of that run give, eight at once: the 63 cal runs 5,019 s
 in all (89 s at most), thresholds 1,163 s, lateref 800 s, trimstep 498 s

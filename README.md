@@ -83,7 +83,7 @@ logic's input bridges answer in 1 ps, the cal and fastramp records end
 thresholds bench crosses narrower windows (notes on CI run time, on
 Newton iterates gone to NaN and on the thresholds bench under a 100 ns
 step limit). The run of commit b50cc1e before these took 41 min 8 s and
-14,875 s (248 min). The run still misses issue 12's bounds of 30 minutes
+14,875 s (248 min). The run still misses the CI bounds of 30 minutes
 of wall time and half the CPU time of the review's run of commit 012ea8c
 (64 min 29 s and 312 min on its machine; 156 min would be half). Run four
 at once on this machine, one cal run at typ took 106.4 s of user time on
