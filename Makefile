@@ -68,12 +68,13 @@ typ: $(PACKAGES) $(VVP) $(CORE_NET)
 	$(SIGNOFF) sim $(CONFIG) typ --corner $(CORNER) --samples 0 -j 1 --out build/make/typ
 	$(PYTHON) doc/figures/plot_out.py build/make/typ build/make/typ_out.png
 
-# calibration on sample 1 of the mismatch draw SEED (ngspice seed SEED * 10000 + 1)
+# calibration on sample 1 of the mismatch draw SEED; signoff names the sample
+# and its folder by its ngspice seed, SEED * 10000 + 1
 cal: $(VVP) $(CORE_NET)
 	mkdir -p build/make
 	$(SIGNOFF) sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/make/cal > build/make/cal.log
 	@echo "seed $(SEED), sample 1, typ"
-	@grep -E '^(trim_code|offset_pre_mv|offset_post_mv|done_us) =' build/make/cal/spec/cal/typ_sample_1/run.log
+	@grep -E '^(trim_code|offset_pre_mv|offset_post_mv|done_us) =' build/make/cal/spec/cal/typ_sample_$$(( $(SEED) * 10000 + 1 ))/run.log
 
 # calibration over 100 samples of draw 9, which CI does not use
 cal100: $(VVP) $(CORE_NET)
